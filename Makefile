@@ -1,0 +1,53 @@
+# agofloat: build the netlists and bench inputs, run the typical wake-up load, and sign off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/agofloat.toml
+BENCHES := wakeup pattern access read_power powerdown disturb offset trim
+
+.PHONY: all build netlists osdi stimulus main test unit signoff charges corners timing clean
+
+all: build main
+
+build: netlists osdi stimulus spice/cell_array.spice
+
+netlists:
+	bash scripts/netlist_cells.sh
+
+osdi: build/osdi/fowler_nordheim.osdi
+
+build/osdi/fowler_nordheim.osdi: va/fowler_nordheim.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+spice/cell_array.spice spice/read_slice.spice: scripts/make_array.py
+	$(PYTHON) scripts/make_array.py
+
+stimulus: benches/charges.spice scripts/stimulus.py scripts/make_array.py
+	$(PYTHON) scripts/stimulus.py all
+
+# main job: typical wake-up load, words read and bit errors
+main: build
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
+
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# window search at tt, rewrites benches/charges.spice
+charges: netlists
+	$(PYTHON) scripts/window.py
+
+# outside CI: edge margins and V_BL at every corner, block crossings
+corners: build
+	$(PYTHON) scripts/corner_report.py
+
+# outside CI: one full-macro read cycle on one thread at tt and ss
+timing: build
+	$(PYTHON) scripts/cycle_time.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+* disturb: tunnelling charge on every floating gate over one read, scaled to 10^6 reads
+.include ../spice/agofloat.spice
+.include charges.spice
+.include ../build/stimulus/disturb.spice
+.include macro_harness.spice
+.param vdd=1.2
+
+* Fowler-Nordheim elements, hv gate oxide of the kit (7.43 nm)
+.model fn_coupling fowler_nordheim area=0.9e-12 tox=7.43e-9
+.model fn_read fowler_nordheim area=0.225e-12 tox=7.43e-9
+
+.include ../build/stimulus/disturb_control.spice
+.end

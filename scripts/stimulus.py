@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Stored charges, clock, address and power-down waveforms for the macro's benches."""
+
+import argparse
+import random
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import make_array  # noqa: E402
+
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+CHARGE_NS = 10.0
+PD_FALL_NS = 20.0
+WAKE_NS = 300.0
+ADDRESS_LEAD_NS = 5.0
+SWING_V = 0.3
+CHARGES = Path(__file__).resolve().parent.parent / "benches" / "charges.spice"
+
+
+class StimulusError(Exception):
+    pass
+
+
+def read_charges(path=CHARGES):
+    values = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", Path(path).read_text()))
+    wanted = ("q_erased", "q_programmed", "q_reference", "q_per_volt")
+    if missing := [name for name in wanted if name not in values]:
+        raise StimulusError(f"{path} lacks {', '.join(missing)}")
+    return {name: float(values[name]) for name in wanted}
+
+
+# Cell images
+
+def checkerboard(invert=False):
+    return [[((r + c) % 2 == 0) != invert for c in range(16)] for r in range(16)]
+
+
+def seeded_image(seed_name):
+    """A 256-bit image from a named seed, so that the pattern can be rebuilt anywhere."""
+    generator = random.Random(seed_name)
+    return [[generator.random() < 0.5 for c in range(16)] for r in range(16)]
+
+
+def word(image, address):
+    row, column = address >> 2, address & 3
+    return sum(image[row][4 * bit + column] << bit for bit in range(4))
+
+
+def cell_charges(image, charges, spread_seed=None):
+    """Charge of every floating gate. With a spread seed, each data cell lies up to SWING_V beyond its edge."""
+    generator = random.Random(spread_seed) if spread_seed else None
+    swing = SWING_V * charges["q_per_volt"]
+    found = {}
+    for name, (role, row, column) in make_array.floating_gates():
+        if role == "data":
+            erased = image[row][column]
+            beyond = generator.uniform(0, swing) if generator else 0.0
+            found[name] = charges["q_erased"] + beyond if erased else charges["q_programmed"] - beyond
+        elif role in ("reference", "replica"):
+            found[name] = charges["q_reference"]
+        else:
+            found[name] = charges["q_programmed"]
+    return found
+
+
+# Waveforms
+
+def pwl(events, start=0.0):
+    """PWL text for a logic waveform given (time_ns, level) events, with EDGE_NS edges."""
+    points, level = [(0.0, start)], start
+    for time, new in sorted(events):
+        if new != level:
+            points += [(time, level), (time + EDGE_NS, new)]
+            level = new
+    return " ".join(f"{time:.4f}n {'{vdd}' if value else 0}" for time, value in points)
+
+
+def charge_sources(prefix, charges, start_ns=0.0, hold=True, name="iq"):
+    """A current pulse into each floating gate. The area of the trapezoid is the charge."""
+    lines = []
+    width = CHARGE_NS - 2.0
+    for gate, charge in charges.items():
+        if charge == 0:
+            continue
+        node = f"{prefix}.{gate}"
+        tag = node.replace(".", "_")
+        current = charge / ((width + 1.0) * 1e-9)
+        a, b, c, d = start_ns, start_ns + 1.0, start_ns + 1.0 + width, start_ns + CHARGE_NS
+        lines.append(f"{name}_{tag} 0 {node} pwl({a:.4f}n 0 {b:.4f}n {current:.6g} {c:.4f}n {current:.6g} {d:.4f}n 0)")
+    if hold:
+        lines += [f"rh_{(prefix + '.' + gate).replace('.', '_')} {prefix}.{gate} 0 1e15" for gate in charges]
+    return lines
+
+
+class Sequence:
+    """Clock, address and power-down events of a run, in ns."""
+
+    def __init__(self):
+        self.clk, self.pd, self.address = [], [(PD_FALL_NS, 0)], [[] for _ in range(6)]
+        self.reads, self.time = [], PD_FALL_NS + WAKE_NS
+
+    def set_address(self, at, address):
+        for bit in range(6):
+            self.address[bit].append((at, (address >> bit) & 1))
+
+    def read(self, address):
+        rise = self.time
+        self.set_address(rise - (PERIOD_NS / 2 + ADDRESS_LEAD_NS) if not self.reads else rise - ADDRESS_LEAD_NS, address)
+        self.clk += [(rise, 1), (rise + PERIOD_NS / 2, 0)]
+        self.reads.append((rise, address))
+        self.time += PERIOD_NS
+
+    def power_down(self, length_ns, wake_ns=WAKE_NS):
+        """PD rises at the start of a precharge phase; returns the time the pulses may start."""
+        start = self.time - PERIOD_NS / 2
+        self.pd += [(start, 1), (start + length_ns, 0)]
+        self.time = start + length_ns + wake_ns + PERIOD_NS / 2
+        return start
+
+    def sources(self):
+        lines = [f"vclk_in clk_in 0 pwl({pwl(self.clk)})", f"vpd_in pd_in 0 pwl({pwl(self.pd, 1)})"]
+        lines += [f"va{bit}_in a{bit}_in 0 pwl({pwl(self.address[bit])})" for bit in range(6)]
+        return lines
+
+    @property
+    def end_ns(self):
+        return self.time
+
+
+def write(path, lines, words=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* Generated by scripts/stimulus.py; edit that script, not this file.\n" + "\n".join(lines) + "\n")
+    if words is not None:
+        path.with_suffix(".words").write_text("".join(f"{value:x}\n" for value in words))
+
+
+# Benches
+
+def wakeup(charges):
+    image = seeded_image("wakeup-image-v1")
+    sequence = Sequence()
+    for address in range(64):
+        sequence.read(address)
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
+    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    return lines, [word(image, address) for _, address in sequence.reads]
+
+
+def pattern(charges):
+    first, second = checkerboard(), checkerboard(invert=True)
+    sequence = Sequence()
+    for address in range(64):
+        sequence.read(address)
+    start = sequence.power_down(40.0)
+    initial = cell_charges(first, charges)
+    final = cell_charges(second, charges)
+    lines = charge_sources("xmacro.xarray", initial)
+    delta = {name: final[name] - initial[name] for name in initial}
+    lines += charge_sources("xmacro.xarray", delta, start_ns=start + 10.0, hold=False, name="iqswap")
+    for address in range(64):
+        sequence.read(address)
+    lines += sequence.sources()
+    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    return lines, [word(first, a) for a in range(64)] + [word(second, a) for a in range(64)]
+
+
+def access(charges):
+    """Address 63 holds F and 62 holds 0, both at the edge charges, so every Q toggles both ways on row 15."""
+    image = [[False] * 16 for _ in range(16)]
+    for bit in range(4):
+        image[15][4 * bit + 3] = True
+    sequence = Sequence()
+    for address in (62, 63, 62, 63, 62):
+        sequence.read(address)
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
+    lines.append(f".tran 0.1n {sequence.end_ns:.1f}n")
+    return lines, [word(image, address) for _, address in sequence.reads]
+
+
+def read_power(charges):
+    image = seeded_image("wakeup-image-v1")
+    sequence = Sequence()
+    for address in range(17):
+        sequence.read((address * 37) % 64)
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
+    first = sequence.reads[1][0] - PERIOD_NS / 2
+    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    control = [".control", "set noprogress", "option method=gear reltol=2e-3 vntol=1e-4",
+               "save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)", "run",
+               f"meas tran idd_avg avg i(vdd) from={first:.1f}n to={first + 16 * PERIOD_NS:.1f}n",
+               "let idd_ua = -idd_avg * 1e6", "print idd_ua",
+               "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3)", ".endc"]
+    return lines, [word(image, address) for _, address in sequence.reads], control
+
+
+def powerdown(charges):
+    """PD rises 2 ns into the sense phase of the third read; CLK then stays high 5 us and low 5 us."""
+    image = seeded_image("wakeup-image-v1")
+    sequence = Sequence()
+    for address in (5, 6, 7):
+        sequence.read(address)
+    rise = sequence.reads[-1][0]
+    pd_rise = rise + 2.0
+    sequence.pd.append((pd_rise, 1))
+    sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + [(pd_rise + 5000.0, 0)]
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
+    lines.append(f".tran 1n {pd_rise + 10000.0:.1f}n")
+    control = [".control", "set noprogress", "option method=gear reltol=2e-3 vntol=1e-4", "save i(vdd) v(q0) v(q1) v(q2) v(q3)", "run",
+               f"meas tran idd_high avg i(vdd) from={pd_rise + 4000:.1f}n to={pd_rise + 5000:.1f}n",
+               f"meas tran idd_low avg i(vdd) from={pd_rise + 9000:.1f}n to={pd_rise + 10000:.1f}n",
+               "let q_sum = v(q0) + v(q1) + v(q2) + v(q3)",
+               f"meas tran q_max max q_sum from={pd_rise + 100:.1f}n to={pd_rise + 10000:.1f}n",
+               "let idd_clk_high_ua = -idd_high * 1e6", "let idd_clk_low_ua = -idd_low * 1e6",
+               "let idd_ua = idd_clk_high_ua", "if idd_clk_low_ua > idd_ua", "  let idd_ua = idd_clk_low_ua", "end",
+               "let q_sum_max_mv = q_max * 1e3",
+               "print idd_clk_high_ua idd_clk_low_ua idd_ua q_sum_max_mv", ".endc"]
+    return lines, None, control
+
+
+def disturb(charges):
+    """A read of row 0 after one of row 0 column 1, with a tunnelling element across each gate oxide of every cell."""
+    image = checkerboard()
+    sequence = Sequence()
+    sequence.read(1)
+    sequence.read(0)
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
+    elements = []
+    for name, (role, row, _) in make_array.floating_gates():
+        cell = name.split(".")[0]
+        if role == "data":
+            control = f"cg{row}"
+        else:
+            control = "rcg" if cell.startswith("xref") else "dcg"
+        lines.append(f"nfc_{cell} xmacro.xarray.{name} xmacro.{control} fn_coupling")
+        lines.append(f"nfr_{cell} xmacro.xarray.{name} 0 fn_read")
+        elements += [f"nfc_{cell}", f"nfr_{cell}"]
+    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    read_from = sequence.reads[1][0] - PERIOD_NS / 2
+    return lines, elements, (read_from, read_from + PERIOD_NS)
+
+
+def disturb_control(elements, window, charges):
+    """Charge through each element over one read, the largest of them, and its share of the window."""
+    start, stop = window
+    lines = [".control", "set noprogress", "option method=gear reltol=1e-4"]
+    lines += [f"save @{element}[ifn]" for element in elements] + ["run", "let q_worst = 0"]
+    for element in elements:
+        lines += [f"let a_{element} = abs(@{element}[ifn])",
+                  f"meas tran q_{element} integ a_{element} from={start:.4f}n to={stop:.4f}n",
+                  f"if q_{element} > q_worst", f"  let q_worst = q_{element}", "end"]
+    window_charge = charges["q_erased"] - charges["q_programmed"]
+    lines += [f"let window_pct = q_worst * 1e6 / {window_charge:.6e} * 100", "print q_worst window_pct", ".endc"]
+    return lines
+
+
+# Slice runs
+
+SLICE_WAKE_NS = 60.0
+STEP_CHARGE_NS = 3.0
+OFFSET_STEPS = 9
+OFFSET_STEP_C = 0.1e-15
+
+
+def slice_charges(charges, data, reference):
+    found = {}
+    for name, (role, bit, _) in make_array.slice_floating_gates():
+        if role == "data":
+            found[name] = data[bit]
+        elif role == "reference":
+            found[name] = reference
+        elif role == "replica":
+            found[name] = charges["q_reference"]
+        else:
+            found[name] = charges["q_programmed"]
+    return found
+
+
+def step_sources(prefix, steps):
+    """Charge steps early in precharge phases: [(start_ns, {gate: charge})], 3 ns trapezoids."""
+    lines = []
+    by_gate = {}
+    for start, moves in steps:
+        for name, charge in moves.items():
+            if charge:
+                by_gate.setdefault(name, []).append((start, charge))
+    for name, pulses in by_gate.items():
+        points = ["0 0"]
+        for start, charge in pulses:
+            current = charge / ((STEP_CHARGE_NS - 0.5) * 1e-9)
+            points += [f"{start:.4f}n 0", f"{start + 0.5:.4f}n {current:.6g}",
+                       f"{start + STEP_CHARGE_NS - 0.5:.4f}n {current:.6g}", f"{start + STEP_CHARGE_NS:.4f}n 0"]
+        node = f"{prefix}.{name}"
+        lines.append(f"is_{node.replace('.', '_')} 0 {node} pwl({' '.join(points)})")
+    return lines
+
+
+def slice_sequence(reads):
+    sequence = Sequence()
+    sequence.time = PD_FALL_NS + SLICE_WAKE_NS
+    for _ in range(reads):
+        sequence.read(0)
+    return sequence
+
+
+def offset(charges):
+    """Each bit's cell climbs from 0.4 fC under the reference charge to 0.4 fC over it, one step a read."""
+    low = charges["q_reference"] - OFFSET_STEP_C * (OFFSET_STEPS - 1) / 2
+    sequence = slice_sequence(OFFSET_STEPS)
+    lines = charge_sources("xslice", slice_charges(charges, [low] * 4, charges["q_reference"]))
+    gates = [f"xd{bit}.fg" for bit in range(4)]
+    steps = [(rise - 9.5, dict.fromkeys(gates, OFFSET_STEP_C)) for rise, _ in sequence.reads[1:]]
+    lines += step_sources("xslice", steps) + sequence.sources()[:2]
+    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    return lines, None
+
+
+TRIM_STEPS = 5
+TRIM_STEP_C = 0.15e-15
+
+
+def scheduled(charges, schedule):
+    """Charge pulses for a slice run whose reads ask for [{gate: charge}]: the first sets up, the rest step."""
+    sequence = slice_sequence(len(schedule))
+    first = slice_charges(charges, [charges["q_programmed"]] * 4, charges["q_reference"]) | schedule[0]
+    lines = charge_sources("xslice", first)
+    steps, held = [], dict(first)
+    for (rise, _), wanted in zip(sequence.reads[1:], schedule[1:]):
+        moves = {gate: charge - held[gate] for gate, charge in wanted.items() if abs(charge - held[gate]) > 1e-22}
+        held |= wanted
+        steps.append((rise - 9.5, moves))
+    lines += step_sources("xslice", steps) + sequence.sources()[:2]
+    return lines, sequence
+
+
+def trim(charges):
+    """Reference staircase twice: first with bit 0 at the trim cell charge, then with every bit erased and programmed."""
+    data = [f"xd{bit}.fg" for bit in range(4)]
+    references = [charges["q_reference"] + TRIM_STEP_C * (k - (TRIM_STEPS - 1) / 2) for k in range(TRIM_STEPS)]
+    schedule = [{"xref.fg": q, data[0]: charges["q_reference"]} for q in references]
+    for q in references:
+        schedule.append({"xref.fg": q, **dict.fromkeys(data, charges["q_erased"])})
+        schedule.append({"xref.fg": q, **dict.fromkeys(data, charges["q_programmed"])})
+    lines, sequence = scheduled(charges, schedule)
+    trim_end = sequence.reads[TRIM_STEPS][0] - ADDRESS_LEAD_NS
+    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    plan = [f"steps {TRIM_STEPS}", f"trim_end_ns {trim_end:.1f}"] + [f"reference {q:.6e}" for q in references]
+    return lines, plan
+
+
+SLICE_WAVES = ("v(clk) v(xslice.xcolumns.sae) v(xslice.xcolumns.rsn) v(xslice.xcolumns.sn0) v(xslice.xcolumns.sn1) "
+               "v(xslice.xcolumns.sn2) v(xslice.xcolumns.sn3) v(q0) v(q1) v(q2) v(q3) "
+               "i(vsl0) i(vsl1) i(vsl2) i(vsl3) i(vslref)")
+
+
+def trim_control(plan):
+    """The corner's own run, then the trim part twice at 27 C and 1.2 V; the mismatch draw stays through reset."""
+    trim_end = plan[1].split()[1]
+    return [".control", "set noprogress", "option method=gear reltol=1e-4", f"save {SLICE_WAVES}",
+            "set wr_singlescale", "set wr_vecnames",
+            "run", f"wrdata corner.txt {SLICE_WAVES}",
+            "option temp=27", "alterparam vdd=1.2", "reset",
+            f"tran 0.2n {trim_end}n", f"wrdata trim.txt {SLICE_WAVES}",
+            "reset", f"tran 0.2n {trim_end}n", f"wrdata repeat.txt {SLICE_WAVES}", ".endc"]
+
+
+BENCHES = {"wakeup": wakeup, "pattern": pattern, "access": access, "read_power": read_power, "powerdown": powerdown, "offset": offset}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=[*BENCHES, "disturb", "trim", "all"])
+    parser.add_argument("--out", default="build/stimulus")
+    parser.add_argument("--charges", default=str(CHARGES))
+    args = parser.parse_args()
+    charges = read_charges(args.charges)
+    for name in (list(BENCHES) + ["disturb", "trim"] if args.bench == "all" else [args.bench]):
+        if name == "disturb":
+            lines, elements, window = disturb(charges)
+            write(Path(args.out) / "disturb_control.spice", disturb_control(elements, window, charges))
+            write(Path(args.out) / "disturb.spice", lines)
+        elif name == "trim":
+            lines, plan = trim(charges)
+            write(Path(args.out) / "trim.spice", lines)
+            (Path(args.out) / "trim.plan").write_text("\n".join(plan) + "\n")
+            write(Path(args.out) / "trim_control.spice", trim_control(plan))
+        elif name in ("read_power", "powerdown"):
+            lines, words, control = BENCHES[name](charges)
+            write(Path(args.out) / f"{name}.spice", lines, words)
+            write(Path(args.out) / f"{name}_control.spice", control)
+        else:
+            lines, words = BENCHES[name](charges)
+            write(Path(args.out) / f"{name}.spice", lines, words)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (StimulusError, OSError) as error:
+        sys.exit(f"stimulus: {error}")
