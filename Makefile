@@ -2,7 +2,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/agofloat.toml
-BENCHES := wakeup pattern access read_power powerdown disturb offset trim
 
 .PHONY: all build netlists osdi stimulus main test unit signoff charges corners timing clean
 
@@ -34,8 +33,10 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# every configuration in signoff/, whole
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # window search at tt, rewrites benches/charges.spice
 charges: netlists

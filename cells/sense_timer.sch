@@ -6,8 +6,9 @@ S {}
 E {}
 T {sense: quarter-size copy watching
 the replica node} -90 -40 0 0 0.2 0.2 {}
-T {sink: half-size NB copy, so the trip
-needs twice the copy current} -90 380 0 0 0.2 0.2 {}
+T {sink: full NB copy, so the trip needs four
+times the copy current; at 2:1 the trip sat
+within 25 mV of the precharge level at ss} -90 380 0 0 0.2 0.2 {}
 T {toff: holds the trip node low in
 power-down} 170 380 0 0 0.2 0.2 {}
 T {squares up the trip node} 430 -40 0 0 0.2 0.2 {}
@@ -68,7 +69,7 @@ C {lab_pin.sym} -20 140 0 0 {name=l3 sig_type=std_logic lab=SNR}
 C {lab_pin.sym} 100 140 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=sink
 l=1u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

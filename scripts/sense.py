@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 BITS = 4
-WINDOW_S = 0.2e-9
 EARLY, LATE = 0.7, 1.3
 
 
@@ -56,11 +55,6 @@ def crossings(time, signal, level, rising):
 
 def at(time, signal, when):
     return float(np.interp(when, time, signal))
-
-
-def mean_before(time, signal, when):
-    window = (time >= when - WINDOW_S) & (time <= when)
-    return float(signal[window].mean()) if window.any() else at(time, signal, when)
 
 
 def reads(columns, vdd):
@@ -121,10 +115,10 @@ def offset(columns, vdd):
             level = at(time, output, fall)
             if abs(level - vdd / 2) < 0.2 * vdd:
                 raise SenseError(f"Q{bit} is unresolved at {fall * 1e9:.2f} ns")
-            samples.append((mean_before(time, current, sae), int(level > vdd / 2), rise, sae))
+            samples.append((at(time, current, sae), int(level > vdd / 2), rise, sae))
         point = trip(samples, columns, bit)
         strobes = [sae for _, _, _, sae in samples]
-        ref = float(np.mean([mean_before(time, reference, sae) for sae in strobes]))
+        ref = float(np.mean([at(time, reference, sae) for sae in strobes]))
         figures[bit] = (point - ref) * 1e6
         nominal = balance(samples, columns, bit)
         for scale in (EARLY, LATE):
@@ -159,8 +153,8 @@ def samples_of(columns, vdd, cycles, bit):
     for rise, sae, fall in cycles:
         level = at(time, output, fall)
         decision = None if abs(level - vdd / 2) < 0.2 * vdd else int(level > vdd / 2)
-        found.append((mean_before(time, current, sae), decision, at(time, node, sae) - at(time, reference, sae),
-                      mean_before(time, ref_current, sae)))
+        found.append((at(time, current, sae), decision, at(time, node, sae) - at(time, reference, sae),
+                      at(time, ref_current, sae)))
     return found
 
 
@@ -185,26 +179,27 @@ def trimmed_charge(columns, vdd, references, target=10e-6):
 
 
 def trim(folder, vdd, plan):
+    folder = Path(folder)
     references = read_plan(plan)
-    steps = len(references)
-    trimmed = trimmed_charge(load(Path(folder) / "trim.txt"), 1.2, references)
-    repeated = trimmed_charge(load(Path(folder) / "repeat.txt"), 1.2, references)
-    if not references[0] <= trimmed <= references[-1]:
-        raise SenseError(f"the trimmed charge {trimmed:.3e} C lies outside the staircase")
-    k = min(max(i for i, q in enumerate(references) if q <= trimmed), steps - 2)
-    fraction = (trimmed - references[k]) / (references[k + 1] - references[k])
+    trimmed = trimmed_charge(load(folder / "trim.txt"), 1.2, references)
+    repeated = trimmed_charge(load(folder / "repeat.txt"), 1.2, references)
+    try:
+        used = [float(line.split("=")[1]) for line in (folder / "run.log").read_text().split("\n")
+                if line.strip().startswith("trim_used_fc")]
+    except (OSError, ValueError, IndexError):
+        raise SenseError(f"{folder / 'run.log'}: no trim_used_fc line") from None
+    if len(used) != 1 or abs(used[0] - trimmed * 1e15) > 0.005:
+        raise SenseError(f"the run trimmed to {used} fC, but its waves give {trimmed * 1e15:.4f} fC")
 
-    columns = load(Path(folder) / "corner.txt")
+    columns = load(folder / "corner.txt")
     cycles = reads(columns, vdd)
-    if len(cycles) != 3 * steps:
-        raise SenseError(f"{len(cycles)} reads at the corner, not {3 * steps}")
+    if len(cycles) < 2:
+        raise SenseError(f"{len(cycles)} reads at the corner, not 2")
     errors, margins = 0, []
     for bit in range(BITS):
-        samples = samples_of(columns, vdd, cycles[steps:], bit)
-        erased, programmed = samples[2 * (k + 1)], samples[2 * k + 1]
-        reference = samples[2 * k][3] + fraction * (samples[2 * (k + 1)][3] - samples[2 * k][3])
+        erased, programmed = samples_of(columns, vdd, cycles[:2], bit)
         errors += (erased[1] != 1) + (programmed[1] != 0)
-        margins += [(erased[0] - reference) * 1e6, (reference - programmed[0]) * 1e6]
+        margins += [(erased[0] - erased[3]) * 1e6, (programmed[3] - programmed[0]) * 1e6]
     print(f"trim_q_fc = {trimmed * 1e15:.5f}")
     print(f"trim_repeat_fc = {(repeated - trimmed) * 1e15:.5f}")
     print(f"margin_ua = {min(margins):.4f}")

@@ -28,6 +28,7 @@ def header(process="tt", temp=27.0, passive=None):
         f".lib {folder}/cornerRES.lib res_{passive}",
         f".lib {folder}/cornerCAP.lib cap_{passive}",
         f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ".option klu",
         f".temp {temp}",
     ])
 

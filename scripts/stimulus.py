@@ -259,7 +259,7 @@ def disturb_control(elements, window, charges):
 
 # Slice runs
 
-SLICE_WAKE_NS = 60.0
+SLICE_WAKE_NS = 40.0
 STEP_CHARGE_NS = 3.0
 OFFSET_STEPS = 9
 OFFSET_STEP_C = 0.1e-15
@@ -318,36 +318,46 @@ def offset(charges):
     return lines, None
 
 
-TRIM_STEPS = 5
-TRIM_STEP_C = 0.15e-15
-
-
-def scheduled(charges, schedule):
-    """Charge pulses for a slice run whose reads ask for [{gate: charge}]: the first sets up, the rest step."""
-    sequence = slice_sequence(len(schedule))
-    first = slice_charges(charges, [charges["q_programmed"]] * 4, charges["q_reference"]) | schedule[0]
-    lines = charge_sources("xslice", first)
-    steps, held = [], dict(first)
-    for (rise, _), wanted in zip(sequence.reads[1:], schedule[1:]):
-        moves = {gate: charge - held[gate] for gate, charge in wanted.items() if abs(charge - held[gate]) > 1e-22}
-        held |= wanted
-        steps.append((rise - 9.5, moves))
-    lines += step_sources("xslice", steps) + sequence.sources()[:2]
-    return lines, sequence
+TRIM_STEPS = 7
+TRIM_STEP_C = 0.2e-15
+TRIM_TARGET_A = 10e-6
 
 
 def trim(charges):
-    """Reference staircase twice: first with bit 0 at the trim cell charge, then with every bit erased and programmed."""
-    data = [f"xd{bit}.fg" for bit in range(4)]
+    """Reference staircase at 27 C with bit 0 at the trim cell's charge, or, at the corner, every bit erased then programmed.
+
+    The parameter trim_phase picks the part; q_trimmed is the reference charge for the corner part.
+    """
+    sequence = slice_sequence(TRIM_STEPS)
     references = [charges["q_reference"] + TRIM_STEP_C * (k - (TRIM_STEPS - 1) / 2) for k in range(TRIM_STEPS)]
-    schedule = [{"xref.fg": q, data[0]: charges["q_reference"]} for q in references]
-    for q in references:
-        schedule.append({"xref.fg": q, **dict.fromkeys(data, charges["q_erased"])})
-        schedule.append({"xref.fg": q, **dict.fromkeys(data, charges["q_programmed"])})
-    lines, sequence = scheduled(charges, schedule)
-    trim_end = sequence.reads[TRIM_STEPS][0] - ADDRESS_LEAD_NS
+    data = [f"xd{bit}.fg" for bit in range(4)]
+    first = {"xref.fg": f"trim_phase ? {references[0]:.6e} : q_trimmed",
+             data[0]: f"trim_phase ? {charges['q_reference']:.6e} : {charges['q_erased']:.6e}",
+             **{gate: f"trim_phase ? {charges['q_programmed']:.6e} : {charges['q_erased']:.6e}" for gate in data[1:]},
+             "xrep.fg": f"{charges['q_reference']:.6e}"}
+    lines = [f".param trim_phase=1 q_trimmed={charges['q_reference']:.6e}", ".csparam vdd_corner={vdd}"]
+    for gate, charge in first.items():
+        node = f"xslice.{gate}"
+        tag = node.replace(".", "_")
+        lines.append(f"iq_{tag} 0 {node} pwl(0 0 1n {{({charge}) / 9e-9}} 9n {{({charge}) / 9e-9}} 10n 0)")
+        lines.append(f"rh_{tag} {node} 0 1e15")
+    steps = {"xref.fg": [(rise - 9.5, f"trim_phase * {TRIM_STEP_C:.6e}") for rise, _ in sequence.reads[1:]]}
+    swap = f"(1 - trim_phase) * {charges['q_programmed'] - charges['q_erased']:.6e}"
+    for gate in data:
+        steps[gate] = [(sequence.reads[1][0] - 9.5, swap)]
+    for gate, pulses in steps.items():
+        points = ["0 0"]
+        for start, charge in pulses:
+            current = f"{{({charge}) / {(STEP_CHARGE_NS - 0.5) * 1e-9:.3e}}}"
+            points += [f"{start:.4f}n 0", f"{start + 0.5:.4f}n {current}", f"{start + STEP_CHARGE_NS - 0.5:.4f}n {current}",
+                       f"{start + STEP_CHARGE_NS:.4f}n 0"]
+        node = f"xslice.{gate}"
+        lines.append(f"is_{node.replace('.', '_')} 0 {node} pwl({' '.join(points)})")
+    lines += sequence.sources()[:2]
     lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
-    plan = [f"steps {TRIM_STEPS}", f"trim_end_ns {trim_end:.1f}"] + [f"reference {q:.6e}" for q in references]
+    ends = {"trim_end_ns": sequence.end_ns - ADDRESS_LEAD_NS, "edge_end_ns": sequence.reads[1][0] + PERIOD_NS - ADDRESS_LEAD_NS}
+    plan = [f"steps {TRIM_STEPS}", *(f"{key} {value:.1f}" for key, value in ends.items())]
+    plan += [f"reference {q:.6e}" for q in references] + [f"read {rise:.4f}" for rise, _ in sequence.reads]
     return lines, plan
 
 
@@ -356,15 +366,48 @@ SLICE_WAVES = ("v(clk) v(xslice.xcolumns.sae) v(xslice.xcolumns.rsn) v(xslice.xc
                "i(vsl0) i(vsl1) i(vsl2) i(vsl3) i(vslref)")
 
 
+def trim_search(plan):
+    """Control lines that find, from the trim run just made, the reference charge at which bit 0 trips at 10 uA."""
+    references = [float(line.split()[1]) for line in plan if line.startswith("reference")]
+    rises = [float(line.split()[1]) for line in plan if line.startswith("read")]
+    lines = ["let diff0 = v(xslice.xcolumns.sn0) - v(xslice.xcolumns.rsn)"]
+    for j, rise in enumerate(rises):
+        lines += [f"meas tran sae_{j} when v(xslice.xcolumns.sae)=0.6 rise=1 td={rise:.4f}n",
+                  f"meas tran dec_{j} find v(q0) at={rise + PERIOD_NS / 2 - 0.1:.4f}n",
+                  f"meas tran cell_{j} find i(vsl0) at=$&sae_{j}",
+                  f"meas tran ref_{j} find i(vslref) at=$&sae_{j}",
+                  f"meas tran dv_{j} find diff0 at=$&sae_{j}"]
+    lines += ["let qstar = 0", "let found = 0"]
+    for j in range(len(rises) - 1):
+        step = references[j + 1] - references[j]
+        lines += [f"if dec_{j} > 0.6", f"if dec_{j + 1} < 0.6", "if found < 0.5",
+                  "let frac = 0.5",
+                  f"if dv_{j} <= 0", f"if dv_{j + 1} > dv_{j}", f"if dv_{j + 1} >= 0",
+                  f"let frac = dv_{j} / (dv_{j} - dv_{j + 1})", "end", "end", "end",
+                  f"let cell = cell_{j} + frac * (cell_{j + 1} - cell_{j})",
+                  f"let slope = (ref_{j + 1} - ref_{j}) / {step:.6e}",
+                  f"let qstar = {references[j]:.6e} + frac * {step:.6e} + ({TRIM_TARGET_A:.3e} - cell) / slope",
+                  "let found = 1", "end", "end", "end"]
+    return lines
+
+
 def trim_control(plan):
-    """The corner's own run, then the trim part twice at 27 C and 1.2 V; the mismatch draw stays through reset."""
-    trim_end = plan[1].split()[1]
+    """Trim at 27 C and 1.2 V, both edges at the corner with the trimmed reference, and the trim again at the end.
+
+    The mismatch draw stays through reset; the corner's temperature comes back with each reset.
+    """
+    values = dict(line.split() for line in plan if line.split()[0].endswith("_ns"))
+    trim_end, edge_end = values["trim_end_ns"], values["edge_end_ns"]
+    at_27 = ["alterparam trim_phase = 1", "alterparam vdd = 1.2", "reset", "option temp=27"]
     return [".control", "set noprogress", "option method=gear reltol=1e-4", f"save {SLICE_WAVES}",
             "set wr_singlescale", "set wr_vecnames",
-            "run", f"wrdata corner.txt {SLICE_WAVES}",
-            "option temp=27", "alterparam vdd=1.2", "reset",
-            f"tran 0.2n {trim_end}n", f"wrdata trim.txt {SLICE_WAVES}",
-            "reset", f"tran 0.2n {trim_end}n", f"wrdata repeat.txt {SLICE_WAVES}", ".endc"]
+            *at_27, f"tran 0.2n {trim_end}n", f"wrdata trim.txt {SLICE_WAVES}",
+            *trim_search(plan),
+            "let trim_used_fc = qstar * 1e15", "print trim_used_fc found",
+            'set q_trimmed = "$&qstar"', "set vdd_corner = \"$&vdd_corner\"",
+            "alterparam trim_phase = 0", "alterparam q_trimmed = $q_trimmed", "alterparam vdd = $vdd_corner", "reset",
+            f"tran 0.2n {edge_end}n", f"wrdata corner.txt {SLICE_WAVES}",
+            *at_27, f"tran 0.2n {trim_end}n", f"wrdata repeat.txt {SLICE_WAVES}", ".endc"]
 
 
 BENCHES = {"wakeup": wakeup, "pattern": pattern, "access": access, "read_power": read_power, "powerdown": powerdown, "offset": offset}
