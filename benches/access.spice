@@ -1,8 +1,8 @@
 * access: every Q toggles both ways on the far row and column, at the edge charges
 .include ../spice/agofloat.spice
 .include charges.spice
-.include ../build/stimulus/access.spice
 .include macro_harness.spice
+.include ../build/stimulus/access.spice
 .param vdd=1.2
 
 .control

@@ -1,8 +1,8 @@
 * disturb: tunnelling charge on every floating gate over one read, scaled to 10^6 reads
 .include ../spice/agofloat.spice
 .include charges.spice
-.include ../build/stimulus/disturb.spice
 .include macro_harness.spice
+.include ../build/stimulus/disturb.spice
 .param vdd=1.2
 
 * Fowler-Nordheim elements, hv gate oxide of the kit (7.43 nm)

@@ -1,8 +1,8 @@
 * pattern: checkerboard at the edge charges, then its complement, 64 reads each
 .include ../spice/agofloat.spice
 .include charges.spice
-.include ../build/stimulus/pattern.spice
 .include macro_harness.spice
+.include ../build/stimulus/pattern.spice
 .param vdd=1.2
 
 .control

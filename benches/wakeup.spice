@@ -1,13 +1,13 @@
 * wakeup: power up, then load all 64 addresses of a seeded image at 50 MHz
 .include ../spice/agofloat.spice
 .include charges.spice
-.include ../build/stimulus/wakeup.spice
 .include macro_harness.spice
+.include ../build/stimulus/wakeup.spice
 .param vdd=1.2
 
 .control
 set noprogress
-option method=gear reltol=2e-3 vntol=1e-4
+option method=gear reltol=1e-3 vntol=1e-4
 save v(clk) v(q0) v(q1) v(q2) v(q3)
 run
 set wr_singlescale

@@ -31,10 +31,44 @@ Clamp bias held at VSS while awake
 The pull-down that parks VCLAMP in power-down had its gate on PDB instead of PD, so VCLAMP sat at
 0.09 V while awake and no cell conducted. The window bench showed it at once, and the gate now sits on PD.
 
-Full-macro transient stops at 741 ns
-------------------------------------
+Replica timer firing at the rising clock edge
+---------------------------------------------
 
-The wake-up bench at tt stopped with "Timestep too small" at 741.7 ns, in the sense phase of read 21,
-with reltol 1e-3 and with reltol 1e-4 (the latter at 441 ns), and also with maxord 2 and with itl4 40. A
-four-read run around the same addresses completed. See the README for the settings that the benches use
-now.
+At ss and 27 C the trim bench showed SAE rising 0.4 ns after CLK in every read but the first, long
+before any cell signal. The timer compared a quarter-size copy on the replica node with a half-size sink,
+so it tripped once the replica node sat 25 mV below the reference level, and VPRE itself sat 30 mV below
+RSN there. The sink is now a full NB copy, so the replica node must fall far enough for the copy to carry
+four times its resting current.
+
+Equaliser too weak at the slow corner
+-------------------------------------
+
+At ss (1.08 V, -20 C) the sense nodes sit near 0.55 V, where the pMOS equaliser has under 0.1 V of
+overdrive. The offset bench there showed the data sense nodes left at 0.25 to 0.45 V at the end of the
+precharge phase and SAE again firing early, so the decisions did not follow the cell current. This is
+not fixed in the first cut. The fix planned is a transmission-gate equaliser together with a lower sense
+level, and the rows that it breaks are on the pending list.
+
+Full-macro transients stopping with "Timestep too small"
+--------------------------------------------------------
+
+The wake-up and checkerboard benches stopped with "Timestep too small" about 1.6 ns after a rising CLK
+edge, at the strobe, after 20 to 100 reads. The node that ngspice names is only the first node of the
+netlist: with the stored-charge sources moved to the end of the deck it named a kit buffer's inner node
+instead, so the whole solution fails to converge at that instant. Runs tried at tt on the same deck:
+
+================================================  =======================================
+Settings (gear, KLU)                              Result
+================================================  =======================================
+reltol 1e-4                                       stopped at 441 ns
+reltol 1e-3                                       stopped at 741 ns
+reltol 1e-3, maxord 2 / itl4 40                   stopped at 741 ns
+reltol 1e-3, abstol 1e-10, vntol 1e-5             stopped at 441 ns
+trap, reltol 1e-3                                 stopped at 1.10 us
+reltol 2e-3, vntol 1e-4                           64 reads, 0 errors; after a timer change,
+                                                  stopped at 1.26 us
+reltol 5e-3                                       64 reads with 45 bit errors, from charge lost
+                                                  to integration error on the floating gates
+================================================  =======================================
+
+CONVERGENCE_OUTCOME

@@ -113,4 +113,9 @@ take the cell's own current at the strobe, through an ammeter in its source line
 The decks run KLU with gear integration. The full-macro benches use reltol 2e-3 and the slice benches
 reltol 1e-4; see doc/failures.rst for the full-macro transients that stopped with "Timestep too small".
 
-COST_TABLE
+## Cost of the benches
+
+One full-macro read cycle at 50 MHz costs 7.8 s of CPU at tt and 5.2 s at ss on one thread (`make timing`,
+runs of 2 and 6 reads differenced, KLU, reltol 2e-3). A wake-up load of 64 reads takes about 9 minutes and
+the checkerboard bench about 18 minutes at tt. One mismatch sample of the offset bench takes about 30 s and
+one of the trim bench about 45 s on the read slice. CI_TIME
