@@ -66,9 +66,17 @@ reltol 1e-3, maxord 2 / itl4 40                   stopped at 741 ns
 reltol 1e-3, abstol 1e-10, vntol 1e-5             stopped at 441 ns
 trap, reltol 1e-3                                 stopped at 1.10 us
 reltol 2e-3, vntol 1e-4                           64 reads, 0 errors; after a timer change,
-                                                  stopped at 1.26 us
-reltol 5e-3                                       64 reads with 45 bit errors, from charge lost
-                                                  to integration error on the floating gates
+                                                  stopped at 1.26 us, then at 1.02 us
+reltol 1e-3, vntol 1e-4                           64 reads, 0 errors
+reltol 1.5e-3, vntol 1e-4                         64 reads, 0 errors
+reltol 5e-3                                       64 reads with 45 bit errors (cause not
+                                                  examined, so no looser setting is used)
 ================================================  =======================================
 
-CONVERGENCE_OUTCOME
+The cause is not found yet. Swapping the clamp-bias resistors for ideal ones, dropping the MIM decoupling
+capacitor, and an rshunt of 1e15 or 1e14 ohm each moved the failure to another read without removing it,
+so the stop is sensitive to the exact sequence of time steps. The wake-up bench runs at reltol 1e-3 with
+vntol 1e-4, which completed its 64 reads at tt on the netlist that is signed off. The checkerboard bench
+runs at reltol 1.5e-3 with vntol 1e-4, which completed its 128 reads at tt, where reltol 2e-3 had stopped
+at 2.96 us, and the read-power bench at reltol 1e-3, where 2e-3 had stopped at 0.46 us. Any change to the netlist or a bench can move the failure back into a run, so the rows that
+end with this message are on the pending list with it as their reason.

@@ -189,7 +189,7 @@ def read_power(charges):
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
     first = sequence.reads[1][0] - PERIOD_NS / 2
     lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
-    control = [".control", "set noprogress", "option method=gear reltol=2e-3 vntol=1e-4",
+    control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4",
                "save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)", "run",
                f"meas tran idd_avg avg i(vdd) from={first:.1f}n to={first + 16 * PERIOD_NS:.1f}n",
                "let idd_ua = -idd_avg * 1e6", "print idd_ua",

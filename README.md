@@ -41,7 +41,40 @@ Every figure below comes from the schematic netlists (xschem leaf cells, SPICE l
 estimated wire loads), because the array is not drawn yet. None comes from an extracted layout or from the
 model, which does not exist yet. Each names the run that made it.
 
-RESULTS_TABLE
+| Row (specification limit) | Figure | Source and run |
+|---|---|---|
+| wakeup_load_typical (0 bit errors) | 0 of 256 at tt | schematic, `signoff run` in CI (wakeup bench) |
+| wakeup_load (0 bit errors, every corner) | 0 at tt; 121 at ss; ff, sf, fs stopped | schematic, `signoff run` (wakeup bench); pending |
+| access_time (8 ns) | 2.58 ns at tt, 1.87 ns at ff; no figure at ss, sf, fs | schematic, `signoff run` (access bench); pending, the array is not extracted |
+| checkerboard (0 bit errors) | 0 of 512 at tt; 252 at ss, 192 at fs | schematic; tt from the checkerboard deck at reltol 1.5e-3, the corners from `signoff run`; pending |
+| read_disturb (1% of the window) | 2.1e-46 % at ff | schematic, `signoff run` (disturb bench); the array is not extracted |
+| sense_offset (3 uA at 3 sigma) | tt: mean -0.17 uA, sigma 0.67 uA (29 of 30 samples) | schematic read slice, `signoff run` (offset bench); pending |
+| trimmed_window_edges (0 errors) | 0 errors and 3.15 uA least margin at tt, ff, sf; 4 errors at ss and fs | schematic read slice, `signoff run` (trim bench); pending |
+| read_current (400 uA) | 166 uA at tt | schematic, the read_power deck of `signoff run` at reltol 1e-3 (at 2e-3 it stopped with timestep too small) |
+| powerdown_current (2 uA) | 0.79 uA at ff | schematic, `signoff run` (powerdown bench) |
+| model_agreement (10%) | not built | pending |
+| sequencer rows | not built | pending |
+| window_erased_edge (own row, 20 uA within 2%) | 20.00 uA at tt | schematic, `signoff run` (window bench) |
+| window_programmed_edge (own row, 1 uA within 2%) | 1.000 uA at tt | schematic, `signoff run` (window bench) |
+| sense_trip_timing (own row, 0.5 uA) | 0.35 uA at tt | schematic read slice, `signoff run` (offset bench) |
+
+The last `signoff run` ended SIGNOFF OPEN with the rows above on signoff/pending. The edge currents, their
+margins to the reference cell and V_BL at every corner come from `make corners` (window bench at each
+condition, schematic):
+
+| Condition | Erased uA | Programmed uA | Reference uA | V_BL mV |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 20.00 | 1.000 | 10.00 | 335 |
+| ss, 1.08 V, -20 C | 13.23 | 0.007 | 4.61 | 272 |
+| ff, 1.32 V, 85 C | 25.88 | 6.03 | 15.65 | 412 |
+| sf, 1.08 V, -20 C | 15.13 | 0.189 | 6.05 | 278 |
+| fs, 1.08 V, 85 C | 14.24 | 0.818 | 7.14 | 323 |
+| ss, 1.08 V, 85 C | 10.09 | 0.109 | 4.16 | 311 |
+| ff, 1.08 V, 85 C | 15.91 | 1.50 | 8.48 | 334 |
+| ff, 1.32 V, -20 C | 35.59 | 5.49 | 20.89 | 366 |
+
+Every cell current stays at least 4 uA from the reference cell's at every condition, and V_BL stays inside
+0.15 to 0.45 V. The reads that fail at 1.08 V fail in the sense path, not in the cells (doc/failures.rst).
 
 ## Operation
 
@@ -110,12 +143,15 @@ take the cell's own current at the strobe, through an ammeter in its source line
 
 ## Simulation settings
 
-The decks run KLU with gear integration. The full-macro benches use reltol 2e-3 and the slice benches
-reltol 1e-4; see doc/failures.rst for the full-macro transients that stopped with "Timestep too small".
+The decks run KLU with gear integration. The wake-up, access and read-power benches use reltol 1e-3, the
+checkerboard bench 1.5e-3 and the power-down bench 2e-3, each with vntol 1e-4. The disturb, offset and trim
+benches use reltol 1e-4. These settings were chosen because each completed its bench at tt on the
+netlist that is signed off; doc/failures.rst tells how the transients stop with "Timestep too small" and
+why that is still open.
 
 ## Cost of the benches
 
 One full-macro read cycle at 50 MHz costs 7.8 s of CPU at tt and 5.2 s at ss on one thread (`make timing`,
 runs of 2 and 6 reads differenced, KLU, reltol 2e-3). A wake-up load of 64 reads takes about 9 minutes and
 the checkerboard bench about 18 minutes at tt. One mismatch sample of the offset bench takes about 30 s and
-one of the trim bench about 45 s on the read slice. CI_TIME
+one of the trim bench about 45 s on the read slice. The whole CI run, `signoff run` included, took 35 minutes on 8 cores.
