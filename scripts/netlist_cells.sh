@@ -7,7 +7,8 @@ out=${1:-$root/build/netlists}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT must point at the folder that holds ihp-sg13g2}"
+export PDK_ROOT
 rcfile=$root/cells/xschemrc
 kit_rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 
