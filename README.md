@@ -46,11 +46,11 @@ model, which does not exist yet. Each names the run that made it.
 | wakeup_load_typical (0 bit errors) | 0 of 256 at tt | schematic, `signoff run` in CI (wakeup bench) |
 | wakeup_load (0 bit errors, every corner) | 0 at tt; 121 at ss; ff, sf, fs stopped | schematic, `signoff run` (wakeup bench); pending |
 | access_time (8 ns) | 2.58 ns at tt, 1.87 ns at ff; no figure at ss, sf, fs | schematic, `signoff run` (access bench); pending, the array is not extracted |
-| checkerboard (0 bit errors) | 0 of 512 at tt; 252 at ss, 192 at fs | schematic; tt from the checkerboard deck at reltol 1.5e-3, the corners from `signoff run`; pending |
+| checkerboard (0 bit errors) | 0 of 512 at tt; 8 at ff, 252 at ss, 192 at fs; sf stopped | schematic, `signoff run` (pattern bench); pending |
 | read_disturb (1% of the window) | 2.1e-46 % at ff | schematic, `signoff run` (disturb bench); the array is not extracted |
 | sense_offset (3 uA at 3 sigma) | tt: mean -0.17 uA, sigma 0.67 uA (29 of 30 samples) | schematic read slice, `signoff run` (offset bench); pending |
 | trimmed_window_edges (0 errors) | 0 errors and 3.15 uA least margin at tt, ff, sf; 4 errors at ss and fs | schematic read slice, `signoff run` (trim bench); pending |
-| read_current (400 uA) | 166 uA at tt | schematic, the read_power deck of `signoff run` at reltol 1e-3 (at 2e-3 it stopped with timestep too small) |
+| read_current (400 uA) | 166 uA at tt | schematic, `signoff run` (read_power bench) |
 | powerdown_current (2 uA) | 0.79 uA at ff | schematic, `signoff run` (powerdown bench) |
 | model_agreement (10%) | not built | pending |
 | sequencer rows | not built | pending |
@@ -154,4 +154,4 @@ why that is still open.
 One full-macro read cycle at 50 MHz costs 7.8 s of CPU at tt and 5.2 s at ss on one thread (`make timing`,
 runs of 2 and 6 reads differenced, KLU, reltol 2e-3). A wake-up load of 64 reads takes about 9 minutes and
 the checkerboard bench about 18 minutes at tt. One mismatch sample of the offset bench takes about 30 s and
-one of the trim bench about 45 s on the read slice. The whole CI run, `signoff run` included, took 35 minutes on 8 cores.
+one of the trim bench about 45 s on the read slice. The whole CI run, `signoff run` included, took 33 minutes on 8 cores and ended SIGNOFF OPEN.
