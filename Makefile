@@ -7,7 +7,7 @@ CONFIG := signoff/agofloat.toml
 
 all: build main
 
-build: netlists osdi stimulus spice/cell_array.spice
+build: netlists osdi stimulus spice/cell_array.spice layout
 
 netlists:
 	bash scripts/netlist_cells.sh
@@ -49,6 +49,23 @@ corners: build
 # outside CI: one full-macro read cycle on one thread at tt and ss
 timing: build
 	$(PYTHON) scripts/cycle_time.py
+
+# cell array drawn by Magic Tcl
+.PHONY: layout rules
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@test -f "$(MAGIC_RC)" || { echo "PDK_ROOT must point at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	mkdir -p build/gds
+	rm -f build/gds/cell_array.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cell_array.tcl < /dev/null > build/gds/cell_array.log 2>&1 \
+	    || { tail -5 build/gds/cell_array.log >&2; exit 1; }
+	test -s build/gds/cell_array.gds
+
+# own measurements of LU.b and of the spacing beside wide lines, on the drawn array
+rules: layout
+	$(PYTHON) scripts/latchup_ties.py build/gds/cell_array.gds
+	$(PYTHON) scripts/wide_spacing.py build/gds/cell_array.gds
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 
 .control
 set noprogress
-option method=gear reltol=1.5e-3 vntol=1e-4
+option method=gear reltol=1e-3 vntol=1e-4
 save v(clk) v(q0) v(q1) v(q2) v(q3)
 run
 set wr_singlescale

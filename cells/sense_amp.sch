@@ -4,172 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {r1, r2, r3, r4: reset to VDD while SAE is low} -90 -40 0 0 0.2 0.2 {}
-T {cross-coupled pMOS} 430 -40 0 0 0.2 0.2 {}
-T {tail, 2u for a 150 ps decision} 690 520 0 0 0.2 0.2 {}
-T {n1, n2: cross-coupled nMOS} 950 240 0 0 0.2 0.2 {}
-T {in1, in2: input pair, 1u/0.13u, its
-offset is small against 0.1 V of
-signal} 950 380 0 0 0.2 0.2 {}
-N 20 90 20 110 {lab=VDD}
-N 20 170 20 190 {lab=ZERO_N}
-N 20 140 100 140 {lab=VDD}
-N 20 230 20 250 {lab=VDD}
-N 20 310 20 330 {lab=x1}
-N 20 280 100 280 {lab=VDD}
-N 280 90 280 110 {lab=VDD}
-N 280 170 280 190 {lab=ONE_N}
-N 280 140 360 140 {lab=VDD}
-N 280 230 280 250 {lab=VDD}
-N 280 310 280 330 {lab=x2}
-N 280 280 360 280 {lab=VDD}
-N 540 90 540 110 {lab=VDD}
-N 540 170 540 250 {lab=ZERO_N}
-N 540 140 620 140 {lab=VDD}
-N 540 310 540 390 {lab=x1}
-N 540 280 620 280 {lab=VSS}
-N 540 450 540 530 {lab=tail}
-N 540 420 620 420 {lab=VSS}
-N 540 590 540 610 {lab=VSS}
-N 540 560 620 560 {lab=VSS}
-N 800 90 800 110 {lab=VDD}
-N 800 170 800 250 {lab=ONE_N}
-N 800 140 880 140 {lab=VDD}
-N 800 310 800 390 {lab=x2}
-N 800 280 880 280 {lab=VSS}
-N 800 450 800 470 {lab=tail}
-N 800 420 880 420 {lab=VSS}
+T {cell: copy of the data load; 4u/0.5u keeps
+SN near 0.3 ns at tt, at about 1.5
+uA of pair offset at 3 sigma} 140 70 0 0 0.2 0.2 {}
+T {cellcas: cascode, keeps the latch swing off
+SN} 840 70 0 0 0.2 0.2 {}
+T {ref: copy of the reference load, matched
+to the cell copy} 1540 70 0 0 0.2 0.2 {}
+T {refcas: cascode, keeps the latch swing off
+the shared RSN} 140 290 0 0 0.2 0.2 {}
+T {onex: cross-coupled pair, regenerates once
+the faster node reaches threshold;
+small, since each fF slows the
+decision at ss} 840 290 0 0 0.2 0.2 {}
+T {onereset: holds both nodes at VSS until SAE,
+where a pMOS copy is saturated} 140 510 0 0 0.2 0.2 {}
+N 20 70 20 90 {lab=VDD}
+N 20 150 20 170 {lab=ca}
+N 20 120 100 120 {lab=VDD}
+N 720 70 720 90 {lab=ca}
+N 720 150 720 170 {lab=ONE}
+N 720 120 800 120 {lab=VDD}
+N 1420 70 1420 90 {lab=VDD}
+N 1420 150 1420 170 {lab=cb}
+N 1420 120 1500 120 {lab=VDD}
+N 20 290 20 310 {lab=cb}
+N 20 370 20 390 {lab=ZERO}
+N 20 340 100 340 {lab=VDD}
+N 720 290 720 310 {lab=ONE}
+N 720 370 720 390 {lab=VSS}
+N 720 340 800 340 {lab=VSS}
+N 1420 290 1420 310 {lab=ZERO}
+N 1420 370 1420 390 {lab=VSS}
+N 1420 340 1500 340 {lab=VSS}
+N 20 510 20 530 {lab=ONE}
+N 20 590 20 610 {lab=VSS}
+N 20 560 100 560 {lab=VSS}
+N 720 510 720 530 {lab=ZERO}
+N 720 590 720 610 {lab=VSS}
+N 720 560 800 560 {lab=VSS}
 C {ipin.sym} -360 -40 0 0 {name=p1 lab=SN}
-C {ipin.sym} -360 0 0 0 {name=p2 lab=REF}
-C {ipin.sym} -360 40 0 0 {name=p3 lab=SAE}
-C {opin.sym} -360 80 0 0 {name=p4 lab=ONE_N}
-C {opin.sym} -360 120 0 0 {name=p5 lab=ZERO_N}
+C {ipin.sym} -360 0 0 0 {name=p2 lab=RSN}
+C {ipin.sym} -360 40 0 0 {name=p3 lab=RST}
+C {opin.sym} -360 80 0 0 {name=p4 lab=ONE}
+C {opin.sym} -360 120 0 0 {name=p5 lab=ZERO}
 C {iopin.sym} -360 160 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -360 200 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=r1
-l=0.13u
-w=0.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=cell
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 90 2 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 190 2 0 {name=l2 sig_type=std_logic lab=ZERO_N}
-C {lab_pin.sym} -20 140 0 0 {name=l3 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 100 140 2 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=r3
+C {lab_pin.sym} 20 70 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 170 2 0 {name=l2 sig_type=std_logic lab=ca}
+C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 100 120 2 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=cellcas
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 70 2 0 {name=l5 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 720 170 2 0 {name=l6 sig_type=std_logic lab=ONE}
+C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 120 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 120 0 0 {name=ref
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 70 2 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 170 2 0 {name=l10 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1380 120 0 0 {name=l11 sig_type=std_logic lab=RSN}
+C {lab_pin.sym} 1500 120 2 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=refcas
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 290 2 0 {name=l13 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 20 390 2 0 {name=l14 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} -20 340 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 340 2 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=onex
+l=0.26u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 290 2 0 {name=l17 sig_type=std_logic lab=ONE}
+C {lab_pin.sym} 720 390 2 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 340 0 0 {name=l19 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 800 340 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 340 0 0 {name=zerox
+l=0.26u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 290 2 0 {name=l21 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 1420 390 2 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 340 0 0 {name=l23 sig_type=std_logic lab=ONE}
+C {lab_pin.sym} 1500 340 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=onereset
 l=0.13u
 w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 2 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 330 2 0 {name=l6 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -20 280 0 0 {name=l7 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 100 280 2 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 140 0 0 {name=r2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 90 2 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 190 2 0 {name=l10 sig_type=std_logic lab=ONE_N}
-C {lab_pin.sym} 240 140 0 0 {name=l11 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 360 140 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 280 0 0 {name=r4
+C {lab_pin.sym} 20 510 2 0 {name=l25 sig_type=std_logic lab=ONE}
+C {lab_pin.sym} 20 610 2 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 560 0 0 {name=l27 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 100 560 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 560 0 0 {name=zeroreset
 l=0.13u
 w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 230 2 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 330 2 0 {name=l14 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 240 280 0 0 {name=l15 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 360 280 2 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 140 0 0 {name=p1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 90 2 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 210 2 0 {name=l18 sig_type=std_logic lab=ZERO_N}
-C {lab_pin.sym} 500 140 0 0 {name=l19 sig_type=std_logic lab=ONE_N}
-C {lab_pin.sym} 620 140 2 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 280 0 0 {name=n1
-l=0.13u
-w=1u
-ng=1
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 350 2 0 {name=l21 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 500 280 0 0 {name=l22 sig_type=std_logic lab=ONE_N}
-C {lab_pin.sym} 620 280 2 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=in1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 490 2 0 {name=l24 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 500 420 0 0 {name=l25 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 620 420 2 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=tail
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 610 2 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 560 0 0 {name=l28 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 620 560 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 140 0 0 {name=p2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 90 2 0 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 210 2 0 {name=l31 sig_type=std_logic lab=ONE_N}
-C {lab_pin.sym} 760 140 0 0 {name=l32 sig_type=std_logic lab=ZERO_N}
-C {lab_pin.sym} 880 140 2 0 {name=l33 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 280 0 0 {name=n2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 350 2 0 {name=l34 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 760 280 0 0 {name=l35 sig_type=std_logic lab=ZERO_N}
-C {lab_pin.sym} 880 280 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 420 0 0 {name=in2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 470 2 0 {name=l37 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 760 420 0 0 {name=l38 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 880 420 2 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 510 2 0 {name=l29 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 720 610 2 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 560 0 0 {name=l31 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 800 560 2 0 {name=l32 sig_type=std_logic lab=VSS}

@@ -4,128 +4,158 @@ K {}
 V {}
 S {}
 E {}
-T {sense: quarter-size copy watching
-the replica node} -90 -40 0 0 0.2 0.2 {}
-T {sink: full NB copy, so the trip needs four
-times the copy current; at 2:1 the trip sat
-within 25 mV of the precharge level at ss} -90 380 0 0 0.2 0.2 {}
-T {toff: holds the trip node low in
-power-down} 170 380 0 0 0.2 0.2 {}
-T {squares up the trip node} 430 -40 0 0 0.2 0.2 {}
-T {NAND2 with CLK, so SAE falls with CLK} 950 -40 0 0 0.2 0.2 {}
-T {SAE driver, four sense amplifier
-tails} 1470 -40 0 0 0.2 0.2 {}
-N 20 90 20 110 {lab=VDD}
-N 20 170 20 250 {lab=trip}
-N 20 140 100 140 {lab=VDD}
-N 20 310 20 330 {lab=VSS}
-N 20 280 100 280 {lab=VSS}
-N 280 230 280 250 {lab=trip}
-N 280 310 280 330 {lab=VSS}
-N 280 280 360 280 {lab=VSS}
-N 540 90 540 110 {lab=VDD}
-N 540 170 540 250 {lab=t1}
-N 540 140 620 140 {lab=VDD}
-N 540 310 540 330 {lab=VSS}
-N 540 280 620 280 {lab=VSS}
-N 800 90 800 110 {lab=VDD}
-N 800 170 800 250 {lab=t2}
-N 800 140 880 140 {lab=VDD}
-N 800 310 800 330 {lab=VSS}
-N 800 280 880 280 {lab=VSS}
-N 1060 90 1060 110 {lab=VDD}
-N 1060 170 1060 250 {lab=saen}
-N 1060 140 1140 140 {lab=VDD}
-N 1060 310 1060 390 {lab=gab}
-N 1060 280 1140 280 {lab=VSS}
-N 1060 450 1060 470 {lab=VSS}
-N 1060 420 1140 420 {lab=VSS}
-N 1320 90 1320 110 {lab=VDD}
-N 1320 170 1320 190 {lab=saen}
-N 1320 140 1400 140 {lab=VDD}
-N 1580 90 1580 110 {lab=VDD}
-N 1580 170 1580 250 {lab=SAE}
-N 1580 140 1660 140 {lab=VDD}
-N 1580 310 1580 330 {lab=VSS}
-N 1580 280 1660 280 {lab=VSS}
+T {copy: twice the replica load, for a fast
+trip node} 140 70 0 0 0.2 0.2 {}
+T {cascode: keeps the trip node swing off SNR} 840 70 0 0 0.2 0.2 {}
+T {sink: the reference current against twice
+the replica current, so SAE rises
+once the replica cell carries half
+of the reference} 1540 70 0 0 0.2 0.2 {}
+T {treset: resets the trip node while CLK is
+low} 140 290 0 0 0.2 0.2 {}
+T {tpd: holds the trip node low in
+power-down} 840 290 0 0 0.2 0.2 {}
+T {tip: squares up the trip node} 1540 290 0 0 0.2 0.2 {}
+T {feedback: positive feedback once tripn starts
+to fall, so the slow trip node snaps
+over} 840 510 0 0 0.2 0.2 {}
+T {lsw: backstop, charges late through rlate
+while CLK is high} 1540 510 0 0 0.2 0.2 {}
+T {rlate: about 50 kohm with clate, sets the
+backstop near 6 ns at ss} 140 730 0 0 0.2 0.2 {}
+T {clate: about 100 fF} 840 730 0 0 0.2 0.2 {}
+T {lreset: discharges late at once when CLK
+falls} 1540 730 0 0 0.2 0.2 {}
+T {lip: backstop threshold at about half the
+supply} 140 950 0 0 0.2 0.2 {}
+T {gpa: go is trip or late} 1540 950 0 0 0.2 0.2 {}
+T {spa: RST is the NAND of go, CLK and PDB,
+so SAE falls with CLK and stays low
+in power-down} 140 1390 0 0 0.2 0.2 {}
+T {op: SAE for the benches and the model} 140 1830 0 0 0.2 0.2 {}
+N 20 70 20 90 {lab=VDD}
+N 20 150 20 170 {lab=tc}
+N 20 120 100 120 {lab=VDD}
+N 720 70 720 90 {lab=tc}
+N 720 150 720 170 {lab=trip}
+N 720 120 800 120 {lab=VDD}
+N 1420 70 1420 90 {lab=trip}
+N 1420 150 1420 170 {lab=VSS}
+N 1420 120 1500 120 {lab=VSS}
+N 20 290 20 310 {lab=trip}
+N 20 370 20 390 {lab=VSS}
+N 20 340 100 340 {lab=VSS}
+N 720 290 720 310 {lab=trip}
+N 720 370 720 390 {lab=VSS}
+N 720 340 800 340 {lab=VSS}
+N 1420 290 1420 310 {lab=VDD}
+N 1420 370 1420 390 {lab=tripn}
+N 1420 340 1500 340 {lab=VDD}
+N 20 510 20 530 {lab=tripn}
+N 20 590 20 610 {lab=VSS}
+N 20 560 100 560 {lab=VSS}
+N 720 510 720 530 {lab=VDD}
+N 720 590 720 610 {lab=trip}
+N 720 560 800 560 {lab=VDD}
+N 1420 510 1420 530 {lab=VDD}
+N 1420 590 1420 610 {lab=lr}
+N 1420 560 1500 560 {lab=VDD}
+N 20 730 20 750 {lab=lr}
+N 20 810 20 830 {lab=late}
+N 720 730 720 750 {lab=late}
+N 720 810 720 830 {lab=VSS}
+N 1420 730 1420 750 {lab=late}
+N 1420 810 1420 830 {lab=VSS}
+N 1420 780 1500 780 {lab=VSS}
+N 20 950 20 970 {lab=VDD}
+N 20 1030 20 1050 {lab=laten}
+N 20 1000 100 1000 {lab=VDD}
+N 720 950 720 970 {lab=laten}
+N 720 1030 720 1050 {lab=VSS}
+N 720 1000 800 1000 {lab=VSS}
+N 1420 950 1420 970 {lab=VDD}
+N 1420 1030 1420 1050 {lab=go}
+N 1420 1000 1500 1000 {lab=VDD}
+N 20 1170 20 1190 {lab=VDD}
+N 20 1250 20 1270 {lab=go}
+N 20 1220 100 1220 {lab=VDD}
+N 720 1170 720 1190 {lab=go}
+N 720 1250 720 1270 {lab=gm}
+N 720 1220 800 1220 {lab=VSS}
+N 1420 1170 1420 1190 {lab=gm}
+N 1420 1250 1420 1270 {lab=VSS}
+N 1420 1220 1500 1220 {lab=VSS}
+N 20 1390 20 1410 {lab=VDD}
+N 20 1470 20 1490 {lab=RST}
+N 20 1440 100 1440 {lab=VDD}
+N 720 1390 720 1410 {lab=VDD}
+N 720 1470 720 1490 {lab=RST}
+N 720 1440 800 1440 {lab=VDD}
+N 1420 1390 1420 1410 {lab=VDD}
+N 1420 1470 1420 1490 {lab=RST}
+N 1420 1440 1500 1440 {lab=VDD}
+N 20 1610 20 1630 {lab=RST}
+N 20 1690 20 1710 {lab=sm1}
+N 20 1660 100 1660 {lab=VSS}
+N 720 1610 720 1630 {lab=sm1}
+N 720 1690 720 1710 {lab=sm2}
+N 720 1660 800 1660 {lab=VSS}
+N 1420 1610 1420 1630 {lab=sm2}
+N 1420 1690 1420 1710 {lab=VSS}
+N 1420 1660 1500 1660 {lab=VSS}
+N 20 1830 20 1850 {lab=VDD}
+N 20 1910 20 1930 {lab=SAE}
+N 20 1880 100 1880 {lab=VDD}
+N 720 1830 720 1850 {lab=SAE}
+N 720 1910 720 1930 {lab=VSS}
+N 720 1880 800 1880 {lab=VSS}
 C {ipin.sym} -360 -40 0 0 {name=p1 lab=SNR}
 C {ipin.sym} -360 0 0 0 {name=p2 lab=NB}
 C {ipin.sym} -360 40 0 0 {name=p3 lab=CLK}
-C {ipin.sym} -360 80 0 0 {name=p4 lab=PD}
-C {opin.sym} -360 120 0 0 {name=p5 lab=SAE}
-C {iopin.sym} -360 160 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -360 200 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=sense
+C {ipin.sym} -360 80 0 0 {name=p4 lab=CLKN}
+C {ipin.sym} -360 120 0 0 {name=p5 lab=PD}
+C {ipin.sym} -360 160 0 0 {name=p6 lab=PDB}
+C {opin.sym} -360 200 0 0 {name=p7 lab=SAE}
+C {opin.sym} -360 240 0 0 {name=p8 lab=RST}
+C {iopin.sym} -360 280 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -360 320 0 0 {name=p10 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=copy
 l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 70 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 170 2 0 {name=l2 sig_type=std_logic lab=tc}
+C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=SNR}
+C {lab_pin.sym} 100 120 2 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=cascode
+l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 90 2 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 210 2 0 {name=l2 sig_type=std_logic lab=trip}
-C {lab_pin.sym} -20 140 0 0 {name=l3 sig_type=std_logic lab=SNR}
-C {lab_pin.sym} 100 140 2 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=sink
+C {lab_pin.sym} 720 70 2 0 {name=l5 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 720 170 2 0 {name=l6 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 120 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=sink
 l=1u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 330 2 0 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 280 0 0 {name=l6 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 100 280 2 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 280 0 0 {name=toff
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 230 2 0 {name=l8 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 280 330 2 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 280 0 0 {name=l10 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 360 280 2 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 140 0 0 {name=i1p
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 90 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 210 2 0 {name=l13 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 500 140 0 0 {name=l14 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 620 140 2 0 {name=l15 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 280 0 0 {name=i1n
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 330 2 0 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 280 0 0 {name=l17 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 620 280 2 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 140 0 0 {name=i2p
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 90 2 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 210 2 0 {name=l20 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 760 140 0 0 {name=l21 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 880 140 2 0 {name=l22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 280 0 0 {name=i2n
+C {lab_pin.sym} 1420 70 2 0 {name=l9 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1420 170 2 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 120 0 0 {name=l11 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1500 120 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=treset
 l=0.13u
 w=0.5u
 ng=1
@@ -133,10 +163,59 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 330 2 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 280 0 0 {name=l24 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 880 280 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=gap
+C {lab_pin.sym} 20 290 2 0 {name=l13 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 20 390 2 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 340 0 0 {name=l15 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 100 340 2 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=tpd
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 290 2 0 {name=l17 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 720 390 2 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 340 0 0 {name=l19 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 800 340 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 340 0 0 {name=tip
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 290 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 390 2 0 {name=l22 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 1380 340 0 0 {name=l23 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1500 340 2 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=tin
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 510 2 0 {name=l25 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 20 610 2 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 560 0 0 {name=l27 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 100 560 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=feedback
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 510 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 610 2 0 {name=l30 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 680 560 0 0 {name=l31 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 800 560 2 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 560 0 0 {name=lsw
 l=0.13u
 w=1u
 ng=1
@@ -144,11 +223,31 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 90 2 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 210 2 0 {name=l27 sig_type=std_logic lab=saen}
-C {lab_pin.sym} 1020 140 0 0 {name=l28 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1140 140 2 0 {name=l29 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 280 0 0 {name=gan
+C {lab_pin.sym} 1420 510 2 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 610 2 0 {name=l34 sig_type=std_logic lab=lr}
+C {lab_pin.sym} 1380 560 0 0 {name=l35 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 1500 560 2 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rhigh.sym} 20 780 0 0 {name=rlate
+w=0.5u
+l=18u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 20 730 2 0 {name=l37 sig_type=std_logic lab=lr}
+C {lab_pin.sym} 20 830 2 0 {name=l38 sig_type=std_logic lab=late}
+C {sg13g2_pr/cap_cmim.sym} 720 780 0 0 {name=clate
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 730 2 0 {name=l39 sig_type=std_logic lab=late}
+C {lab_pin.sym} 720 830 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=lreset
 l=0.13u
 w=1u
 ng=1
@@ -156,21 +255,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 350 2 0 {name=l30 sig_type=std_logic lab=gab}
-C {lab_pin.sym} 1020 280 0 0 {name=l31 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1140 280 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 420 0 0 {name=gbn
+C {lab_pin.sym} 1420 730 2 0 {name=l41 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1420 830 2 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 780 0 0 {name=l43 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 1500 780 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=lip
 l=0.13u
-w=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 950 2 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1050 2 0 {name=l46 sig_type=std_logic lab=laten}
+C {lab_pin.sym} -20 1000 0 0 {name=l47 sig_type=std_logic lab=late}
+C {lab_pin.sym} 100 1000 2 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=lin
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 470 2 0 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 420 0 0 {name=l34 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1140 420 2 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 140 0 0 {name=gbp
+C {lab_pin.sym} 720 950 2 0 {name=l49 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 720 1050 2 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1000 0 0 {name=l51 sig_type=std_logic lab=late}
+C {lab_pin.sym} 800 1000 2 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=gpa
 l=0.13u
 w=1u
 ng=1
@@ -178,30 +291,139 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 90 2 0 {name=l36 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 190 2 0 {name=l37 sig_type=std_logic lab=saen}
-C {lab_pin.sym} 1280 140 0 0 {name=l38 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1400 140 2 0 {name=l39 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 140 0 0 {name=op
+C {lab_pin.sym} 1420 950 2 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1050 2 0 {name=l54 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1380 1000 0 0 {name=l55 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 1500 1000 2 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=gpb
 l=0.13u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 90 2 0 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 210 2 0 {name=l41 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 1540 140 0 0 {name=l42 sig_type=std_logic lab=saen}
-C {lab_pin.sym} 1660 140 2 0 {name=l43 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 280 0 0 {name=on
+C {lab_pin.sym} 20 1170 2 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1270 2 0 {name=l58 sig_type=std_logic lab=go}
+C {lab_pin.sym} -20 1220 0 0 {name=l59 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 100 1220 2 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1220 0 0 {name=gna
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 330 2 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 280 0 0 {name=l45 sig_type=std_logic lab=saen}
-C {lab_pin.sym} 1660 280 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1170 2 0 {name=l61 sig_type=std_logic lab=go}
+C {lab_pin.sym} 720 1270 2 0 {name=l62 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 680 1220 0 0 {name=l63 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 800 1220 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1220 0 0 {name=gnb
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1170 2 0 {name=l65 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 1420 1270 2 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1220 0 0 {name=l67 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 1500 1220 2 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=spa
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1390 2 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1490 2 0 {name=l70 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -20 1440 0 0 {name=l71 sig_type=std_logic lab=go}
+C {lab_pin.sym} 100 1440 2 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=spb
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1390 2 0 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 1490 2 0 {name=l74 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 680 1440 0 0 {name=l75 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 800 1440 2 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=spc
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1390 2 0 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1490 2 0 {name=l78 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1380 1440 0 0 {name=l79 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1500 1440 2 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=sna
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1610 2 0 {name=l81 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20 1710 2 0 {name=l82 sig_type=std_logic lab=sm1}
+C {lab_pin.sym} -20 1660 0 0 {name=l83 sig_type=std_logic lab=go}
+C {lab_pin.sym} 100 1660 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1660 0 0 {name=snb
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1610 2 0 {name=l85 sig_type=std_logic lab=sm1}
+C {lab_pin.sym} 720 1710 2 0 {name=l86 sig_type=std_logic lab=sm2}
+C {lab_pin.sym} 680 1660 0 0 {name=l87 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 800 1660 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1660 0 0 {name=snc
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1610 2 0 {name=l89 sig_type=std_logic lab=sm2}
+C {lab_pin.sym} 1420 1710 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1660 0 0 {name=l91 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1500 1660 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=op
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1830 2 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1930 2 0 {name=l94 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} -20 1880 0 0 {name=l95 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 100 1880 2 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1880 0 0 {name=on
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1830 2 0 {name=l97 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 720 1930 2 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1880 0 0 {name=l99 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 800 1880 2 0 {name=l100 sig_type=std_logic lab=VSS}

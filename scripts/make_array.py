@@ -31,11 +31,21 @@ def lines():
         yield f"xrep{r} PBL VSS DCG SL VSS fgcell"
     yield f"xrep{ROWS - 1} PBL DWL DCG SL VSS fgcell"
 
-    yield "* dummy row, loads DWL like a data wordline; drains on VSS"
-    for c in range(COLUMNS - 1):
+    yield "* dummy row below row 15, drains on VSS; with the replica's last cell DWL has 17 gates, as a wordline has"
+    for c in range(COLUMNS):
         yield f"xdum{c} VSS DWL DCG SL VSS fgcell"
 
-    yield "* estimated wire loads, removed once the array is extracted"
+    # Every edge cell drains into VSS. Those of the left column share the row's wordline and n-well, those
+    # of the edge rows sit in wells on VSS, and those beside or below the reference and replica columns
+    # share their control-gate lines.
+    yield "* edge cells"
+    for name, wordline, gate in edge_cells():
+        yield f"{name} VSS {wordline} {gate} SL VSS fgcell"
+    yield ".ends"
+
+    yield ""
+    yield "* estimated wire loads of the array, for the level above while the array is simulated as a schematic"
+    yield ".subckt cell_array_wires " + " ".join(ports)
     for net in [*bitlines, "RBL", "PBL"]:
         yield f"cw_{net} {net} VSS {BITLINE_WIRE_FF}f"
     for net in [*wordlines, "DWL", "RWL"]:
@@ -43,6 +53,24 @@ def lines():
     for net in [*gates, "DCG", "RCG"]:
         yield f"cw_{net} {net} VSS {CONTROL_GATE_WIRE_FF}f"
     yield ".ends"
+
+
+def edge_cells():
+    """(instance, wordline, control gate) of every cell around the array and beside the dummy row's data cells."""
+    for row in ("top", "bottom"):
+        yield f"x{row}_left", "VSS", "VSS"
+        for c in range(COLUMNS):
+            yield f"x{row}{c}", "VSS", "VSS"
+        yield f"xref_{row}", "VSS", "RCG"
+        yield f"xrep_{row}", "VSS", "DCG"
+        yield f"x{row}_right", "VSS", "DCG"
+    for r in range(ROWS):
+        yield f"xleft{r}", f"WL{r}", f"CG{r}"
+        yield f"xright{r}", "VSS", "DCG"
+    yield "xdum_left", "VSS", "DCG"
+    yield "xref_dummy", "VSS", "RCG"
+    yield "xrep_dummy", "VSS", "DCG"
+    yield "xdum_right", "VSS", "DCG"
 
 
 def floating_gates():
@@ -54,8 +82,25 @@ def floating_gates():
         yield f"xref{r}.fg", ("reference" if r == 0 else "off", r, None)
     for r in range(ROWS):
         yield f"xrep{r}.fg", ("replica" if r == ROWS - 1 else "off", r, None)
-    for c in range(COLUMNS - 1):
+    for c in range(COLUMNS):
         yield f"xdum{c}.fg", ("off", None, c)
+    for name, _, _ in edge_cells():
+        yield f"{name}.fg", ("off", None, None)
+
+
+def control_gates():
+    """Control-gate net of every cell, by instance name, as the array subcircuit wires it."""
+    found = {}
+    for line in lines():
+        words = line.split()
+        if len(words) == 7 and words[-1] == "fgcell":
+            found[words[0]] = words[3]
+    return found
+
+
+def extracted(gate):
+    """Name of a floating gate in the extracted array, which is flat: xr0c0.fg becomes xr0c0_fg."""
+    return gate.replace(".", "_")
 
 
 def slice_lines():
@@ -68,7 +113,7 @@ def slice_lines():
     yield "xpredummy VSS VSS clki dp0 dp1 dp2 dp3 VDD VSS row_predecoder"
     yield "xrow0 p0 VDD pdi wl0 cg0 VDD VSS row_driver"
     yield "xdummy dp0 VDD pdi dwl dcg VDD VSS row_driver"
-    yield "xref pdb pdb pdi rwl rcg VDD VSS row_driver"
+    yield "xrefrow pdb pdb pdi rwl rcg VDD VSS row_driver"
 
     yield "* column 0 of each bit, row 0 selected; each bit's source line is its own port"
     for bit in range(4):
@@ -85,7 +130,7 @@ def slice_lines():
     yield f"xload_dwl VSS dwl VSS VSS sg13_hv_nmos w={width}u l=0.45u"
 
     bitlines = " ".join(f"bl{c}" if c % 4 == 0 else "VSS" for c in range(COLUMNS))
-    yield f"xcolumns {bitlines} rbl pbl dwl VSS VSS clki pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path"
+    yield f"xcolumns {bitlines} rbl pbl dwl VSS VSS clki clkn pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path"
 
     yield "* estimated wire loads"
     for net in ["bl0", "bl4", "bl8", "bl12", "rbl", "pbl"]:

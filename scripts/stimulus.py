@@ -14,9 +14,10 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 CHARGE_NS = 10.0
 PD_FALL_NS = 20.0
-WAKE_NS = 300.0
+WAKE_NS = 500.0
 ADDRESS_LEAD_NS = 5.0
 SWING_V = 0.3
+MAX_STEP_NS = 2
 CHARGES = Path(__file__).resolve().parent.parent / "benches" / "charges.spice"
 
 
@@ -54,7 +55,8 @@ def cell_charges(image, charges, spread_seed=None):
     generator = random.Random(spread_seed) if spread_seed else None
     swing = SWING_V * charges["q_per_volt"]
     found = {}
-    for name, (role, row, column) in make_array.floating_gates():
+    for gate, (role, row, column) in make_array.floating_gates():
+        name = make_array.extracted(gate)
         if role == "data":
             erased = image[row][column]
             beyond = generator.uniform(0, swing) if generator else 0.0
@@ -130,6 +132,11 @@ class Sequence:
         return self.time
 
 
+def tran(end_ns):
+    """Transient to end_ns. Steps are capped at MAX_STEP_NS, where SAE stays within 34 ps of a reltol 1e-4 run."""
+    return f".tran 0.1n {end_ns:.1f}n 0 {MAX_STEP_NS}n"
+
+
 def write(path, lines, words=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -146,7 +153,7 @@ def wakeup(charges):
     for address in range(64):
         sequence.read(address)
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
-    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     return lines, [word(image, address) for _, address in sequence.reads]
 
 
@@ -164,7 +171,7 @@ def pattern(charges):
     for address in range(64):
         sequence.read(address)
     lines += sequence.sources()
-    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     return lines, [word(first, a) for a in range(64)] + [word(second, a) for a in range(64)]
 
 
@@ -177,7 +184,7 @@ def access(charges):
     for address in (62, 63, 62, 63, 62):
         sequence.read(address)
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
-    lines.append(f".tran 0.1n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     return lines, [word(image, address) for _, address in sequence.reads]
 
 
@@ -188,7 +195,7 @@ def read_power(charges):
         sequence.read((address * 37) % 64)
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
     first = sequence.reads[1][0] - PERIOD_NS / 2
-    lines.append(f".tran 0.5n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4",
                "save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)", "run",
                f"meas tran idd_avg avg i(vdd) from={first:.1f}n to={first + 16 * PERIOD_NS:.1f}n",
@@ -208,8 +215,8 @@ def powerdown(charges):
     sequence.pd.append((pd_rise, 1))
     sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + [(pd_rise + 5000.0, 0)]
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
-    lines.append(f".tran 1n {pd_rise + 10000.0:.1f}n")
-    control = [".control", "set noprogress", "option method=gear reltol=2e-3 vntol=1e-4", "save i(vdd) v(q0) v(q1) v(q2) v(q3)", "run",
+    lines.append(tran(pd_rise + 10000.0))
+    control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4", "save i(vdd) v(q0) v(q1) v(q2) v(q3)", "run",
                f"meas tran idd_high avg i(vdd) from={pd_rise + 4000:.1f}n to={pd_rise + 5000:.1f}n",
                f"meas tran idd_low avg i(vdd) from={pd_rise + 9000:.1f}n to={pd_rise + 10000:.1f}n",
                "let q_sum = v(q0) + v(q1) + v(q2) + v(q3)",
@@ -229,16 +236,15 @@ def disturb(charges):
     sequence.read(0)
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
     elements = []
-    for name, (role, row, _) in make_array.floating_gates():
+    gates = make_array.control_gates()
+    for name, _ in make_array.floating_gates():
         cell = name.split(".")[0]
-        if role == "data":
-            control = f"cg{row}"
-        else:
-            control = "rcg" if cell.startswith("xref") else "dcg"
-        lines.append(f"nfc_{cell} xmacro.xarray.{name} xmacro.{control} fn_coupling")
-        lines.append(f"nfr_{cell} xmacro.xarray.{name} 0 fn_read")
+        control = "vss" if gates[cell] == "VSS" else f"xmacro.{gates[cell].lower()}"
+        gate = f"xmacro.xarray.{make_array.extracted(name)}"
+        lines.append(f"nfc_{cell} {gate} {control} fn_coupling")
+        lines.append(f"nfr_{cell} {gate} 0 fn_read")
         elements += [f"nfc_{cell}", f"nfr_{cell}"]
-    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     read_from = sequence.reads[1][0] - PERIOD_NS / 2
     return lines, elements, (read_from, read_from + PERIOD_NS)
 
@@ -314,7 +320,7 @@ def offset(charges):
     gates = [f"xd{bit}.fg" for bit in range(4)]
     steps = [(rise - 9.5, dict.fromkeys(gates, OFFSET_STEP_C)) for rise, _ in sequence.reads[1:]]
     lines += step_sources("xslice", steps) + sequence.sources()[:2]
-    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     return lines, None
 
 
@@ -354,7 +360,7 @@ def trim(charges):
         node = f"xslice.{gate}"
         lines.append(f"is_{node.replace('.', '_')} 0 {node} pwl({' '.join(points)})")
     lines += sequence.sources()[:2]
-    lines.append(f".tran 0.2n {sequence.end_ns:.1f}n")
+    lines.append(tran(sequence.end_ns))
     ends = {"trim_end_ns": sequence.end_ns - ADDRESS_LEAD_NS, "edge_end_ns": sequence.reads[1][0] + PERIOD_NS - ADDRESS_LEAD_NS}
     plan = [f"steps {TRIM_STEPS}", *(f"{key} {value:.1f}" for key, value in ends.items())]
     plan += [f"reference {q:.6e}" for q in references] + [f"read {rise:.4f}" for rise, _ in sequence.reads]

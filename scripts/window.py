@@ -1,40 +1,57 @@
 #!/usr/bin/env python3
 """Finds the edge and reference charges with the window bench at tt and 27 C, and writes benches/charges.spice."""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-import spicerun
-
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "window.spice"
+OUT = ROOT / "build" / "signoff" / "window_search"
 TARGETS_UA = {"q_erased": ("i_erased_ua", 20.0), "q_programmed": ("i_programmed_ua", 1.0), "q_reference": ("i_reference_ua", 10.0)}
 TOLERANCE = 2e-4
 STEPS = 12
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class WindowError(Exception):
+    pass
 
 
 def currents(charges):
-    text = DECK.read_text()
-    table = "\n".join(f".param {name}={value:.6e}" for name, value in charges.items())
-    return spicerun.run(text, {".include charges.spice": table})
+    """One run of the window bench through signoff at tt, with the charges given as parameters."""
+    command = ["signoff", "sim", "signoff/agofloat.toml", "window", "--corner", "tt", "--out", str(OUT)]
+    for name, value in charges.items():
+        command += ["--at", f"{name}={value:.6e}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = list((OUT / "spec" / "window").glob("tt*/run.log"))
+    if len(logs) != 1:
+        raise WindowError(f"the window bench left {len(logs)} logs: {(done.stdout + done.stderr).strip()[-300:]}")
+    found = {}
+    for line in logs[0].read_text().split("\n"):
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    wanted = [figure for figure, _ in TARGETS_UA.values()] + ["v_fg_reference_mv"]
+    if missing := [name for name in wanted if name not in found]:
+        raise WindowError(f"the window bench printed no {', '.join(missing)}")
+    return found
 
 
 def search(start):
-    """Secant on each charge at once; each run of the deck gives all three currents."""
+    """Secant on each charge at once; each run of the bench gives all three currents."""
     previous = dict(start)
     previous_values = currents(previous)
     current = {name: value + 0.2e-15 for name, value in start.items()}
     for _ in range(STEPS):
         values = currents(current)
-        done = all(abs(values[figure] - target) < TOLERANCE * target for figure, target in TARGETS_UA.values())
-        if done:
+        if all(abs(values[figure] - target) < TOLERANCE * target for figure, target in TARGETS_UA.values()):
             return current, values
         following = {}
         for name, (figure, target) in TARGETS_UA.items():
             slope = (values[figure] - previous_values[figure]) / (current[name] - previous[name])
             following[name] = current[name] + (target - values[figure]) / slope
         previous, previous_values, current = current, values, following
-    raise spicerun.SpiceError("the charge search did not settle within 0.02%")
+    raise WindowError("the charge search did not settle within 0.02%")
 
 
 def main():
@@ -55,5 +72,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SpiceError as error:
+    except WindowError as error:
         sys.exit(f"window: {error}")

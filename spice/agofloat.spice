@@ -15,7 +15,7 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 dcg rcg VSS VSS cell_array
 
 xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl pbl dwl
-+ A0 A1 clki pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path
++ A0 A1 clki clkn pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path
 
 * estimated wire loads
 cw_clki clki VSS 20f

@@ -1,39 +1,38 @@
-* Column path: mux, clamps, reference mirror, replica timer, latches
-.subckt column_path BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 RBL PBL DWL A0 A1 CLK PD PDB Q0 Q1 Q2 Q3 VDD VSS
+* Column path: mux, clamps and loads, reference mirror, replica timer, latches
+.subckt column_path BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 RBL PBL DWL A0 A1 CLK CLKN PD PDB Q0 Q1 Q2 Q3 VDD VSS
 xcolumns A0 A1 PDB s0 s1 s2 s3 sb0 sb1 sb2 sb3 VDD VSS col_predecoder
 xbias vclamp PD PDB VDD VSS clamp_bias
-xmirror rsn sn0 sn1 sn2 sn3 snr vpre nb PD PDB VDD VSS ref_mirror
+xmirror rsn nb nbq PD VDD VSS ref_mirror
+xtimer snr nb CLK CLKN PD PDB sae rst VDD VSS sense_timer
 
-* four output bits, bit b reads columns 4b to 4b+3
+* bit b reads columns 4b to 4b+3
 xmux0 BL0 BL1 BL2 BL3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 dl0 VDD VSS colmux4
-xclamp0 sn0 dl0 vclamp vpre CLK DWL nb PDB VDD VSS bl_clamp
-xsense0 sn0 rsn sae one_n0 zero_n0 VDD VSS sense_amp
-xlatch0 one_n0 zero_n0 PDB Q0 VDD VSS output_latch
+xclamp0 sn0 dl0 vclamp DWL nb PDB VDD VSS bl_clamp
+xsense0 sn0 rsn rst one0 zero0 VDD VSS sense_amp
+xlatch0 one0 zero0 PD Q0 VDD VSS output_latch
 
 xmux1 BL4 BL5 BL6 BL7 s0 s1 s2 s3 sb0 sb1 sb2 sb3 dl1 VDD VSS colmux4
-xclamp1 sn1 dl1 vclamp vpre CLK DWL nb PDB VDD VSS bl_clamp
-xsense1 sn1 rsn sae one_n1 zero_n1 VDD VSS sense_amp
-xlatch1 one_n1 zero_n1 PDB Q1 VDD VSS output_latch
+xclamp1 sn1 dl1 vclamp DWL nb PDB VDD VSS bl_clamp
+xsense1 sn1 rsn rst one1 zero1 VDD VSS sense_amp
+xlatch1 one1 zero1 PD Q1 VDD VSS output_latch
 
 xmux2 BL8 BL9 BL10 BL11 s0 s1 s2 s3 sb0 sb1 sb2 sb3 dl2 VDD VSS colmux4
-xclamp2 sn2 dl2 vclamp vpre CLK DWL nb PDB VDD VSS bl_clamp
-xsense2 sn2 rsn sae one_n2 zero_n2 VDD VSS sense_amp
-xlatch2 one_n2 zero_n2 PDB Q2 VDD VSS output_latch
+xclamp2 sn2 dl2 vclamp DWL nb PDB VDD VSS bl_clamp
+xsense2 sn2 rsn rst one2 zero2 VDD VSS sense_amp
+xlatch2 one2 zero2 PD Q2 VDD VSS output_latch
 
 xmux3 BL12 BL13 BL14 BL15 s0 s1 s2 s3 sb0 sb1 sb2 sb3 dl3 VDD VSS colmux4
-xclamp3 sn3 dl3 vclamp vpre CLK DWL nb PDB VDD VSS bl_clamp
-xsense3 sn3 rsn sae one_n3 zero_n3 VDD VSS sense_amp
-xlatch3 one_n3 zero_n3 PDB Q3 VDD VSS output_latch
+xclamp3 sn3 dl3 vclamp DWL nb PDB VDD VSS bl_clamp
+xsense3 sn3 rsn rst one3 zero3 VDD VSS sense_amp
+xlatch3 one3 zero3 PD Q3 VDD VSS output_latch
 
-* reference path, its mux copy always on while awake
-* The clamp copy's equaliser has both ends on RSN and its sink held off (DWL input at VDD), so it only loads.
+* reference line, its mux copy always on while awake and its sink held off
 xmuxref RBL VSS VSS VSS PDB VSS VSS VSS PD VDD VDD VDD rdl VDD VSS colmux4
-xclampref rsn rdl vclamp rsn CLK VDD nb PDB VDD VSS bl_clamp
+xclampref rsn rdl vclamp VDD nb PDB VDD VSS bl_clamp
 
-* replica path: no copy current, so the replica cell discharges snr at the reference current
+* replica line, held at a quarter of the reference current in precharge
 xmuxrep PBL VSS VSS VSS PDB VSS VSS VSS PD VDD VDD VDD pdl VDD VSS colmux4
-xclamprep snr pdl vclamp vpre CLK VDD nb PDB VDD VSS bl_clamp
-xtimer snr nb CLK PD sae VDD VSS sense_timer
+xclamprep snr pdl vclamp DWL nbq PDB VDD VSS bl_clamp
 
 * estimated wire loads
 cw_s0 s0 VSS 8f
@@ -56,8 +55,16 @@ cw_sn2 sn2 VSS 2f
 cw_sn3 sn3 VSS 2f
 cw_snr snr VSS 2f
 cw_rsn rsn VSS 8f
-cw_vpre vpre VSS 8f
 cw_nb nb VSS 8f
+cw_nbq nbq VSS 4f
 cw_vclamp vclamp VSS 8f
-cw_sae sae VSS 8f
+cw_rst rst VSS 10f
+cw_one0 one0 VSS 1f
+cw_zero0 zero0 VSS 1f
+cw_one1 one1 VSS 1f
+cw_zero1 zero1 VSS 1f
+cw_one2 one2 VSS 1f
+cw_zero2 zero2 VSS 1f
+cw_one3 one3 VSS 1f
+cw_zero3 zero3 VSS 1f
 .ends

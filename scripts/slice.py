@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""Runs of the read slice for the offset and trim benches, and the reads found in their waves."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 4
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+PD_FALL_NS = 20.0
+WAKE_NS = 40.0
+CHARGE_NS = 10.0
+STEP_NS = 3.0
+MAX_STEP_NS = 2
+LATCH_LEVEL = 0.2
+GATES = [f"xd{bit}.fg" for bit in range(BITS)] + ["xref.fg", "xrep.fg"]
+WAVES = (["v(clk)", "v(xslice.xcolumns.sae)", "v(vdd)"]
+         + [f"v(xslice.xcolumns.one{bit})" for bit in range(BITS)]
+         + [f"v(xslice.xcolumns.zero{bit})" for bit in range(BITS)]
+         + [f"v(q{bit})" for bit in range(BITS)]
+         + [f"v(xslice.xcolumns.sn{bit})" for bit in range(BITS)] + ["v(xslice.xcolumns.rsn)"]
+         + [f"i(vsl{bit})" for bit in range(BITS)] + ["i(vslref)"])
+
+
+class SliceError(Exception):
+    pass
+
+
+@dataclass
+class Read:
+    """One sense phase: each bit's decision, its cell current and the reference current at SAE, and the latch split."""
+    rise: float
+    strobe: float
+    decisions: list
+    cells: list
+    reference: float
+    splits: list
+
+
+# Signoff environment
+
+def environment():
+    """Folder, header, cell netlist, supply and temperature of this corner and sample, as signoff sets them."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise SliceError(f"the signoff environment lacks {error}") from None
+    except ValueError as error:
+        raise SliceError(f"the signoff environment holds a bad number: {error}") from None
+
+
+def schedule(data, reference, replica):
+    """Charges of every gate over the reads: data[bit] for each data cell, one charge each for reference and replica."""
+    count = len(data[0])
+    plan = {f"xd{bit}.fg": list(data[bit]) for bit in range(BITS)}
+    plan["xref.fg"] = [reference] * count
+    plan["xrep.fg"] = [replica] * count
+    return plan
+
+
+def run(folder, header, netlist, plan, vdd, temp=None, run_vdd=None):
+    """Simulates one plan and returns its reads and waves. run_vdd and temp override the corner's for 27 C phases."""
+    simulate(folder, deck(plan, header, netlist, temp, run_vdd))
+    columns = load(Path(folder) / "waves.txt")
+    return reads(columns, run_vdd if run_vdd is not None else vdd), columns
+
+
+# Deck
+
+def rises(count):
+    start = PD_FALL_NS + WAKE_NS
+    return [start + PERIOD_NS * k for k in range(count)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.4f}n {value}" for time, value in points)
+
+
+def charge_sources(schedule):
+    """Stored charge of every gate over the reads: a pulse in the first 10 ns, then a step early in each precharge.
+
+    schedule maps a gate to its charge in each read; the pulses carry the differences, so the sources are the same
+    elements in every run and only their values change.
+    """
+    count = len(next(iter(schedule.values())))
+    lines = []
+    for gate in GATES:
+        charges = schedule[gate]
+        if len(charges) != count:
+            raise SliceError(f"{gate} has {len(charges)} charges for {count} reads")
+        width = CHARGE_NS - 2.0
+        level = charges[0] / ((width + 1.0) * 1e-9)
+        points = [(0.0, 0), (1.0, f"{level:.6g}"), (1.0 + width, f"{level:.6g}"), (CHARGE_NS, 0)]
+        for rise, before, after in zip(rises(count)[1:], charges, charges[1:]):
+            start = rise - PERIOD_NS / 2 + 0.5
+            level = (after - before) / ((STEP_NS - 0.5) * 1e-9)
+            points += [(start, 0), (start + 0.5, f"{level:.6g}"), (start + STEP_NS - 0.5, f"{level:.6g}"),
+                       (start + STEP_NS, 0)]
+        tag = gate.replace(".", "_")
+        lines.append(f"iq_{tag} 0 xslice.{gate} pwl({pwl(points)})")
+        lines.append(f"rh_{tag} xslice.{gate} 0 1e15")
+    return lines
+
+
+def clock_sources(count):
+    clock = [(0.0, 0)]
+    for rise in rises(count):
+        clock += [(rise, 0), (rise + EDGE_NS, "{vdd}"), (rise + PERIOD_NS / 2, "{vdd}"),
+                  (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
+    power = [(0.0, "{vdd}"), (PD_FALL_NS, "{vdd}"), (PD_FALL_NS + EDGE_NS, 0)]
+    return [f"vclk_in clk_in 0 pwl({pwl(clock)})", f"vpd_in pd_in 0 pwl({pwl(power)})"]
+
+
+def deck(schedule, header, netlist, temp=None, vdd=None):
+    """Deck text of one slice run; temp and vdd override the corner's for the 27 C phases."""
+    count = len(next(iter(schedule.values())))
+    end = rises(count)[-1] + PERIOD_NS
+    kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not kit.is_file():
+        raise SliceError(f"no kit standard cells at {kit}")
+    lines = ["* read slice run", f".include {header}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [f".include {netlist}", f".include {kit}", f".include {ROOT / 'spice' / 'read_slice.spice'}", "",
+              "vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "vss vss 0 0",
+              "xbclk clk clk_in vdrive vss sg13g2_buf_1", "xbpd pd pd_in vdrive vss sg13g2_buf_1",
+              "rprobe vss 0 1k", ""]
+    lines += [f"vsl{bit} sl{bit} 0 0" for bit in range(BITS)] + ["vslref slref 0 0"]
+    lines += ["xslice vdd vss pd clk q0 q1 q2 q3 sl0 sl1 sl2 sl3 slref read_slice"]
+    lines += [f"cq{bit} q{bit} vss 25f" for bit in range(BITS)]
+    lines += charge_sources(schedule) + clock_sources(count)
+    lines += [f".tran 0.1n {end:.1f}n 0 {MAX_STEP_NS}n", "", ".control", "set noprogress",
+              "option method=gear reltol=1e-3 vntol=1e-4", f"save {' '.join(WAVES)}", "run",
+              "let phase_vdd_v = v(vdd)[length(v(vdd)) - 1]", "let phase_temp_c = @rprobe[temp]",
+              "print phase_vdd_v phase_temp_c", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata waves.txt {' '.join(WAVES)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text, minutes=10):
+    """Runs one deck in its own folder and returns the text of its log; any ngspice error fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SliceError(f"{folder}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.split("\n") if line.strip().lower().startswith("error") or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SliceError(f"{folder}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+# Waves
+
+def load(path):
+    """{short name: column} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SliceError(f"{path}: {error}") from None
+    names = lines[0].split() if lines else []
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SliceError(f"{path}: a field is not a number") from None
+    if len(names) < 2 or data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SliceError(f"{path}: no table of {len(names)} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise SliceError(f"{path}: time runs backwards or a value is not finite")
+    columns = {}
+    for name, column in zip(names, data.T):
+        short = name.lower()
+        for wrapper in ("v(", "i("):
+            if short.startswith(wrapper) and short.endswith(")"):
+                short = short[2:-1]
+        columns[short.split(".")[-1]] = column
+    return columns
+
+
+def need(columns, *names):
+    if missing := [name for name in names if name not in columns]:
+        raise SliceError(f"the waves have no {', '.join(missing)}")
+    return [columns[name] for name in names]
+
+
+def crossing(time, signal, level, after, before):
+    """First time in (after, before) at which the signal rises through level, or None."""
+    inside = np.nonzero((time > after) & (time < before))[0]
+    for i in inside[:-1]:
+        if signal[i] <= level < signal[i + 1]:
+            return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+    return None
+
+
+def at(time, signal, when):
+    return float(np.interp(when, time, signal))
+
+
+def reads(columns, vdd):
+    """Every sense phase of the run, in order."""
+    time, clk, sae = need(columns, "time", "clk", "sae")
+    found = []
+    for rise in [t for t in rises(1000) if t * 1e-9 + PERIOD_NS * 1e-9 <= time[-1] + 1e-12]:
+        start, stop = rise * 1e-9, (rise + PERIOD_NS / 2) * 1e-9
+        strobe = crossing(time, sae, vdd / 2, start, stop)
+        if strobe is None:
+            raise SliceError(f"SAE never rose in the read at {rise:.1f} ns")
+        decisions, cells, splits = [], [], []
+        for bit in range(BITS):
+            one, zero, output, current = need(columns, f"one{bit}", f"zero{bit}", f"q{bit}", f"vsl{bit}")
+            level = at(time, output, stop - 0.2e-9)
+            if abs(level - vdd / 2) < 0.3 * vdd:
+                raise SliceError(f"Q{bit} is unresolved at the end of the read at {rise:.1f} ns")
+            decisions.append(int(level > vdd / 2))
+            cells.append(at(time, current, strobe))
+            larger = np.maximum(one, zero)
+            when = crossing(time, larger, LATCH_LEVEL * vdd, strobe - 0.05e-9, stop)
+            if when is None:
+                raise SliceError(f"latch {bit} never left reset in the read at {rise:.1f} ns")
+            splits.append(at(time, one, when) - at(time, zero, when))
+        reference = at(time, need(columns, "vslref")[0], strobe)
+        found.append(Read(rise, strobe, decisions, cells, reference, splits))
+    if not found:
+        raise SliceError("the run holds no complete read")
+    return found
+
+
+def trip(points):
+    """Cell current at which a latch trips, from [(cell current, decision, split)] of one bit.
+
+    The decisions must bracket the trip: they change once, from 0 to 1, as the cell current rises. Inside the bracket
+    the split of the latch nodes, which has the sign of the decision, places the trip by linear interpolation.
+    Returns (trip, None), or (None, 'below') or (None, 'above') when every read decided alike.
+    """
+    ordered = sorted(points)
+    decisions = [decision for _, decision, _ in ordered]
+    if decisions != sorted(decisions):
+        raise SliceError(f"the decisions {decisions} do not change once with the cell current")
+    if decisions[0] == 1:
+        return None, "below"
+    if decisions[-1] == 0:
+        return None, "above"
+    upper = decisions.index(1)
+    (low, _, split_low), (high, _, split_high) = ordered[upper - 1], ordered[upper]
+    if split_low < 0 <= split_high and split_high != split_low:
+        return low + (high - low) * -split_low / (split_high - split_low), None
+    return (low + high) / 2, None
