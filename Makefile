@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/agofloat.toml
 
-.PHONY: all build netlists osdi stimulus main test unit signoff charges corners timing clean
+.PHONY: all build netlists osdi stimulus main test unit signoff charges corners crossings timing clean
 
 all: build main
 
@@ -28,7 +28,7 @@ stimulus: benches/charges.spice scripts/stimulus.py scripts/make_array.py
 main: build
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 
-test: build unit signoff
+test: build unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -45,6 +45,10 @@ charges: netlists
 # outside CI: edge margins and V_BL at every corner, block crossings
 corners: build
 	$(PYTHON) scripts/corner_report.py
+
+# outside CI: window and access benches at the crossings of the specification's ranges
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 # outside CI: one full-macro read cycle on one thread at tt and ss
 timing: build

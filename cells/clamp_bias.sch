@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {en: cuts the string in power-down} 170 100 0 0 0.2 0.2 {}
-T {rtop: rhigh 10u/0.5u, about 27 kohm,
+T {rtop: rhigh w=0.5u l=10u, about 27 kohm,
 sets 12 uA in the string} 170 240 0 0 0.2 0.2 {}
 T {diode: replica of the clamp, same
 W/L} 170 380 0 0 0.2 0.2 {}
-T {rbot: rhigh 10u/0.5u, V_BL is about
+T {rbot: rhigh w=0.5u l=10u, V_BL is about
 half of VDD minus Vgs} 170 520 0 0 0.2 0.2 {}
 T {off: holds VCLAMP at VSS in
 power-down} 430 240 0 0 0.2 0.2 {}

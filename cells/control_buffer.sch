@@ -4,11 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {first clock inverter} -90 -40 0 0 0.2 0.2 {}
-T {clock driver, about 60 fF of gates
-and wire} 170 -40 0 0 0.2 0.2 {}
-T {power-down inverter} 430 -40 0 0 0.2 0.2 {}
-T {power-down driver} 690 -40 0 0 0.2 0.2 {}
+T {first clock inverter, 2u/1u
+loads the kit buffer lightly} -90 -40 0 0 0.2 0.2 {}
+T {clock driver 4u/2u, about 60 fF
+of predecoder and timer gates
+and wire at edges near 60 ps} 170 -40 0 0 0.2 0.2 {}
+T {power-down inverter, 1u/0.5u;
+PD is static, so small} 430 -40 0 0 0.2 0.2 {}
+T {power-down driver 2u/1u, drives
+the CG drivers and the parking
+devices of the read path} 690 -40 0 0 0.2 0.2 {}
 N 20 90 20 110 {lab=VDD}
 N 20 170 20 250 {lab=CLKN}
 N 20 140 100 140 {lab=VDD}

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {cell: copy of the data load; 4u/0.5u keeps
-SN near 0.3 ns at tt, at about 1.5
-uA of pair offset at 3 sigma} 140 70 0 0 0.2 0.2 {}
+T {cell: twice the data load, so the latch
+node rises fast enough at ss; SN
+then carries the same gate load as
+the replica line} 140 70 0 0 0.2 0.2 {}
 T {cellcas: cascode, keeps the latch swing off
 SN} 840 70 0 0 0.2 0.2 {}
-T {ref: copy of the reference load, matched
-to the cell copy} 1540 70 0 0 0.2 0.2 {}
+T {ref: twice the reference load, matched to
+the cell copy} 1540 70 0 0 0.2 0.2 {}
 T {refcas: cascode, keeps the latch swing off
 the shared RSN} 140 290 0 0 0.2 0.2 {}
 T {onex: cross-coupled pair, regenerates once
@@ -52,7 +53,7 @@ C {iopin.sym} -360 160 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -360 200 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=cell
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -76,7 +77,7 @@ C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 120 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 120 0 0 {name=ref
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -15,24 +15,26 @@ T {treset: resets the trip node while CLK is
 low} 140 290 0 0 0.2 0.2 {}
 T {tpd: holds the trip node low in
 power-down} 840 290 0 0 0.2 0.2 {}
-T {tip: squares up the trip node} 1540 290 0 0 0.2 0.2 {}
-T {feedback: positive feedback once tripn starts
-to fall, so the slow trip node snaps
-over} 840 510 0 0 0.2 0.2 {}
+T {tip: skewed low, so the slow trip node is
+seen early; no feedback here,
+because a step of 0.26 ns through
+its snap stopped a run} 1540 290 0 0 0.2 0.2 {}
 T {lsw: backstop, charges late through rlate
-while CLK is high} 1540 510 0 0 0.2 0.2 {}
-T {rlate: about 50 kohm with clate, sets the
-backstop near 6 ns at ss} 140 730 0 0 0.2 0.2 {}
-T {clate: about 100 fF} 840 730 0 0 0.2 0.2 {}
+while CLK is high} 840 510 0 0 0.2 0.2 {}
+T {rlate: about 47 kohm of rppd, whose small
+temperature coefficient keeps the
+backstop near 6 ns from -20 to 85 C;
+rhigh made it 40% earlier when hot} 1540 510 0 0 0.2 0.2 {}
+T {clate: about 100 fF} 140 730 0 0 0.2 0.2 {}
 T {lreset: discharges late at once when CLK
-falls} 1540 730 0 0 0.2 0.2 {}
+falls} 840 730 0 0 0.2 0.2 {}
 T {lip: backstop threshold at about half the
-supply} 140 950 0 0 0.2 0.2 {}
-T {gpa: go is trip or late} 1540 950 0 0 0.2 0.2 {}
+supply} 1540 730 0 0 0.2 0.2 {}
+T {gpa: go is trip or late} 840 950 0 0 0.2 0.2 {}
 T {spa: RST is the NAND of go, CLK and PDB,
 so SAE falls with CLK and stays low
-in power-down} 140 1390 0 0 0.2 0.2 {}
-T {op: SAE for the benches and the model} 140 1830 0 0 0.2 0.2 {}
+in power-down} 1540 1170 0 0 0.2 0.2 {}
+T {op: SAE for the benches and the model} 1540 1610 0 0 0.2 0.2 {}
 N 20 70 20 90 {lab=VDD}
 N 20 150 20 170 {lab=tc}
 N 20 120 100 120 {lab=VDD}
@@ -55,60 +57,57 @@ N 20 510 20 530 {lab=tripn}
 N 20 590 20 610 {lab=VSS}
 N 20 560 100 560 {lab=VSS}
 N 720 510 720 530 {lab=VDD}
-N 720 590 720 610 {lab=trip}
+N 720 590 720 610 {lab=lr}
 N 720 560 800 560 {lab=VDD}
-N 1420 510 1420 530 {lab=VDD}
-N 1420 590 1420 610 {lab=lr}
-N 1420 560 1500 560 {lab=VDD}
-N 20 730 20 750 {lab=lr}
-N 20 810 20 830 {lab=late}
+N 1420 510 1420 530 {lab=lr}
+N 1420 590 1420 610 {lab=late}
+N 20 730 20 750 {lab=late}
+N 20 810 20 830 {lab=VSS}
 N 720 730 720 750 {lab=late}
 N 720 810 720 830 {lab=VSS}
-N 1420 730 1420 750 {lab=late}
-N 1420 810 1420 830 {lab=VSS}
-N 1420 780 1500 780 {lab=VSS}
-N 20 950 20 970 {lab=VDD}
-N 20 1030 20 1050 {lab=laten}
-N 20 1000 100 1000 {lab=VDD}
-N 720 950 720 970 {lab=laten}
-N 720 1030 720 1050 {lab=VSS}
-N 720 1000 800 1000 {lab=VSS}
+N 720 780 800 780 {lab=VSS}
+N 1420 730 1420 750 {lab=VDD}
+N 1420 810 1420 830 {lab=laten}
+N 1420 780 1500 780 {lab=VDD}
+N 20 950 20 970 {lab=laten}
+N 20 1030 20 1050 {lab=VSS}
+N 20 1000 100 1000 {lab=VSS}
+N 720 950 720 970 {lab=VDD}
+N 720 1030 720 1050 {lab=go}
+N 720 1000 800 1000 {lab=VDD}
 N 1420 950 1420 970 {lab=VDD}
 N 1420 1030 1420 1050 {lab=go}
 N 1420 1000 1500 1000 {lab=VDD}
-N 20 1170 20 1190 {lab=VDD}
-N 20 1250 20 1270 {lab=go}
-N 20 1220 100 1220 {lab=VDD}
-N 720 1170 720 1190 {lab=go}
-N 720 1250 720 1270 {lab=gm}
+N 20 1170 20 1190 {lab=go}
+N 20 1250 20 1270 {lab=gm}
+N 20 1220 100 1220 {lab=VSS}
+N 720 1170 720 1190 {lab=gm}
+N 720 1250 720 1270 {lab=VSS}
 N 720 1220 800 1220 {lab=VSS}
-N 1420 1170 1420 1190 {lab=gm}
-N 1420 1250 1420 1270 {lab=VSS}
-N 1420 1220 1500 1220 {lab=VSS}
+N 1420 1170 1420 1190 {lab=VDD}
+N 1420 1250 1420 1270 {lab=RST}
+N 1420 1220 1500 1220 {lab=VDD}
 N 20 1390 20 1410 {lab=VDD}
 N 20 1470 20 1490 {lab=RST}
 N 20 1440 100 1440 {lab=VDD}
 N 720 1390 720 1410 {lab=VDD}
 N 720 1470 720 1490 {lab=RST}
 N 720 1440 800 1440 {lab=VDD}
-N 1420 1390 1420 1410 {lab=VDD}
-N 1420 1470 1420 1490 {lab=RST}
-N 1420 1440 1500 1440 {lab=VDD}
-N 20 1610 20 1630 {lab=RST}
-N 20 1690 20 1710 {lab=sm1}
+N 1420 1390 1420 1410 {lab=RST}
+N 1420 1470 1420 1490 {lab=sm1}
+N 1420 1440 1500 1440 {lab=VSS}
+N 20 1610 20 1630 {lab=sm1}
+N 20 1690 20 1710 {lab=sm2}
 N 20 1660 100 1660 {lab=VSS}
-N 720 1610 720 1630 {lab=sm1}
-N 720 1690 720 1710 {lab=sm2}
+N 720 1610 720 1630 {lab=sm2}
+N 720 1690 720 1710 {lab=VSS}
 N 720 1660 800 1660 {lab=VSS}
-N 1420 1610 1420 1630 {lab=sm2}
-N 1420 1690 1420 1710 {lab=VSS}
-N 1420 1660 1500 1660 {lab=VSS}
-N 20 1830 20 1850 {lab=VDD}
-N 20 1910 20 1930 {lab=SAE}
-N 20 1880 100 1880 {lab=VDD}
-N 720 1830 720 1850 {lab=SAE}
-N 720 1910 720 1930 {lab=VSS}
-N 720 1880 800 1880 {lab=VSS}
+N 1420 1610 1420 1630 {lab=VDD}
+N 1420 1690 1420 1710 {lab=SAE}
+N 1420 1660 1500 1660 {lab=VDD}
+N 20 1830 20 1850 {lab=SAE}
+N 20 1910 20 1930 {lab=VSS}
+N 20 1880 100 1880 {lab=VSS}
 C {ipin.sym} -360 -40 0 0 {name=p1 lab=SNR}
 C {ipin.sym} -360 0 0 0 {name=p2 lab=NB}
 C {ipin.sym} -360 40 0 0 {name=p3 lab=CLK}
@@ -181,7 +180,7 @@ C {lab_pin.sym} 680 340 0 0 {name=l19 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 800 340 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 340 0 0 {name=tip
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -193,7 +192,7 @@ C {lab_pin.sym} 1380 340 0 0 {name=l23 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1500 340 2 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=tin
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -203,19 +202,7 @@ C {lab_pin.sym} 20 510 2 0 {name=l25 sig_type=std_logic lab=tripn}
 C {lab_pin.sym} 20 610 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 560 0 0 {name=l27 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 100 560 2 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=feedback
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 510 2 0 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 610 2 0 {name=l30 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 680 560 0 0 {name=l31 sig_type=std_logic lab=tripn}
-C {lab_pin.sym} 800 560 2 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 560 0 0 {name=lsw
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=lsw
 l=0.13u
 w=1u
 ng=1
@@ -223,31 +210,31 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 510 2 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 610 2 0 {name=l34 sig_type=std_logic lab=lr}
-C {lab_pin.sym} 1380 560 0 0 {name=l35 sig_type=std_logic lab=CLKN}
-C {lab_pin.sym} 1500 560 2 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 20 780 0 0 {name=rlate
+C {lab_pin.sym} 720 510 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 610 2 0 {name=l30 sig_type=std_logic lab=lr}
+C {lab_pin.sym} 680 560 0 0 {name=l31 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 800 560 2 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1420 560 0 0 {name=rlate
 w=0.5u
-l=18u
-model=rhigh
+l=90u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 730 2 0 {name=l37 sig_type=std_logic lab=lr}
-C {lab_pin.sym} 20 830 2 0 {name=l38 sig_type=std_logic lab=late}
-C {sg13g2_pr/cap_cmim.sym} 720 780 0 0 {name=clate
+C {lab_pin.sym} 1420 510 2 0 {name=l33 sig_type=std_logic lab=lr}
+C {lab_pin.sym} 1420 610 2 0 {name=l34 sig_type=std_logic lab=late}
+C {sg13g2_pr/cap_cmim.sym} 20 780 0 0 {name=clate
 model=cap_cmim
 w=8u
 l=8u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 720 730 2 0 {name=l39 sig_type=std_logic lab=late}
-C {lab_pin.sym} 720 830 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=lreset
+C {lab_pin.sym} 20 730 2 0 {name=l35 sig_type=std_logic lab=late}
+C {lab_pin.sym} 20 830 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 780 0 0 {name=lreset
 l=0.13u
 w=1u
 ng=1
@@ -255,11 +242,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 730 2 0 {name=l41 sig_type=std_logic lab=late}
-C {lab_pin.sym} 1420 830 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 780 0 0 {name=l43 sig_type=std_logic lab=CLKN}
-C {lab_pin.sym} 1500 780 2 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=lip
+C {lab_pin.sym} 720 730 2 0 {name=l37 sig_type=std_logic lab=late}
+C {lab_pin.sym} 720 830 2 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 780 0 0 {name=l39 sig_type=std_logic lab=CLKN}
+C {lab_pin.sym} 800 780 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=lip
 l=0.13u
 w=0.6u
 ng=1
@@ -267,11 +254,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 950 2 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1050 2 0 {name=l46 sig_type=std_logic lab=laten}
-C {lab_pin.sym} -20 1000 0 0 {name=l47 sig_type=std_logic lab=late}
-C {lab_pin.sym} 100 1000 2 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=lin
+C {lab_pin.sym} 1420 730 2 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 830 2 0 {name=l42 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 1380 780 0 0 {name=l43 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1500 780 2 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=lin
 l=0.13u
 w=0.3u
 ng=1
@@ -279,11 +266,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 950 2 0 {name=l49 sig_type=std_logic lab=laten}
-C {lab_pin.sym} 720 1050 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 1000 0 0 {name=l51 sig_type=std_logic lab=late}
-C {lab_pin.sym} 800 1000 2 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=gpa
+C {lab_pin.sym} 20 950 2 0 {name=l45 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 20 1050 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1000 0 0 {name=l47 sig_type=std_logic lab=late}
+C {lab_pin.sym} 100 1000 2 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=gpa
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 950 2 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 1050 2 0 {name=l50 sig_type=std_logic lab=go}
+C {lab_pin.sym} 680 1000 0 0 {name=l51 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 800 1000 2 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=gpb
 l=0.13u
 w=1u
 ng=1
@@ -293,9 +292,33 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 950 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1050 2 0 {name=l54 sig_type=std_logic lab=go}
-C {lab_pin.sym} 1380 1000 0 0 {name=l55 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 1380 1000 0 0 {name=l55 sig_type=std_logic lab=laten}
 C {lab_pin.sym} 1500 1000 2 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=gpb
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=gna
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 2 0 {name=l57 sig_type=std_logic lab=go}
+C {lab_pin.sym} 20 1270 2 0 {name=l58 sig_type=std_logic lab=gm}
+C {lab_pin.sym} -20 1220 0 0 {name=l59 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 100 1220 2 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1220 0 0 {name=gnb
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1170 2 0 {name=l61 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 720 1270 2 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1220 0 0 {name=l63 sig_type=std_logic lab=laten}
+C {lab_pin.sym} 800 1220 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1220 0 0 {name=spa
 l=0.13u
 w=1u
 ng=1
@@ -303,35 +326,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1170 2 0 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1270 2 0 {name=l58 sig_type=std_logic lab=go}
-C {lab_pin.sym} -20 1220 0 0 {name=l59 sig_type=std_logic lab=laten}
-C {lab_pin.sym} 100 1220 2 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1220 0 0 {name=gna
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 1170 2 0 {name=l61 sig_type=std_logic lab=go}
-C {lab_pin.sym} 720 1270 2 0 {name=l62 sig_type=std_logic lab=gm}
-C {lab_pin.sym} 680 1220 0 0 {name=l63 sig_type=std_logic lab=tripn}
-C {lab_pin.sym} 800 1220 2 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1220 0 0 {name=gnb
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 1170 2 0 {name=l65 sig_type=std_logic lab=gm}
-C {lab_pin.sym} 1420 1270 2 0 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1220 0 0 {name=l67 sig_type=std_logic lab=laten}
-C {lab_pin.sym} 1500 1220 2 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=spa
+C {lab_pin.sym} 1420 1170 2 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1270 2 0 {name=l66 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1380 1220 0 0 {name=l67 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1500 1220 2 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=spb
 l=0.13u
 w=1u
 ng=1
@@ -341,9 +340,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1390 2 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1490 2 0 {name=l70 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -20 1440 0 0 {name=l71 sig_type=std_logic lab=go}
+C {lab_pin.sym} -20 1440 0 0 {name=l71 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 100 1440 2 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=spb
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1440 0 0 {name=spc
 l=0.13u
 w=1u
 ng=1
@@ -353,21 +352,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 1390 2 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 1490 2 0 {name=l74 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 680 1440 0 0 {name=l75 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 680 1440 0 0 {name=l75 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 800 1440 2 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=spc
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 1390 2 0 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 1490 2 0 {name=l78 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1380 1440 0 0 {name=l79 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1500 1440 2 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=sna
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1440 0 0 {name=sna
 l=0.13u
 w=1.5u
 ng=1
@@ -375,11 +362,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1610 2 0 {name=l81 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20 1710 2 0 {name=l82 sig_type=std_logic lab=sm1}
-C {lab_pin.sym} -20 1660 0 0 {name=l83 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1420 1390 2 0 {name=l77 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1420 1490 2 0 {name=l78 sig_type=std_logic lab=sm1}
+C {lab_pin.sym} 1380 1440 0 0 {name=l79 sig_type=std_logic lab=go}
+C {lab_pin.sym} 1500 1440 2 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=snb
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1610 2 0 {name=l81 sig_type=std_logic lab=sm1}
+C {lab_pin.sym} 20 1710 2 0 {name=l82 sig_type=std_logic lab=sm2}
+C {lab_pin.sym} -20 1660 0 0 {name=l83 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 100 1660 2 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1660 0 0 {name=snb
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1660 0 0 {name=snc
 l=0.13u
 w=1.5u
 ng=1
@@ -387,23 +386,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1610 2 0 {name=l85 sig_type=std_logic lab=sm1}
-C {lab_pin.sym} 720 1710 2 0 {name=l86 sig_type=std_logic lab=sm2}
-C {lab_pin.sym} 680 1660 0 0 {name=l87 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 720 1610 2 0 {name=l85 sig_type=std_logic lab=sm2}
+C {lab_pin.sym} 720 1710 2 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1660 0 0 {name=l87 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 800 1660 2 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1660 0 0 {name=snc
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 1610 2 0 {name=l89 sig_type=std_logic lab=sm2}
-C {lab_pin.sym} 1420 1710 2 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1660 0 0 {name=l91 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1500 1660 2 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=op
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1660 0 0 {name=op
 l=0.13u
 w=1u
 ng=1
@@ -411,11 +398,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1830 2 0 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1930 2 0 {name=l94 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} -20 1880 0 0 {name=l95 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 100 1880 2 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1880 0 0 {name=on
+C {lab_pin.sym} 1420 1610 2 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1710 2 0 {name=l90 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1380 1660 0 0 {name=l91 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1500 1660 2 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1880 0 0 {name=on
 l=0.13u
 w=0.5u
 ng=1
@@ -423,7 +410,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1830 2 0 {name=l97 sig_type=std_logic lab=SAE}
-C {lab_pin.sym} 720 1930 2 0 {name=l98 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 1880 0 0 {name=l99 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 800 1880 2 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1830 2 0 {name=l93 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 20 1930 2 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1880 0 0 {name=l95 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 100 1880 2 0 {name=l96 sig_type=std_logic lab=VSS}

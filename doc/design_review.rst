@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work began, and the cases below are the faults that the review
 showed, each with the fix that the design carries and the test or run that covers it. A second review of
-the plan added cases S1 and S2. Where a test does not exist yet, the case stays on the pending list.
+the plan added cases S1 and S2. After the first cut failed at every 1.08 V corner, the changed read path
+was reviewed again (R11 to R13), and the first landing was run and read as at a design review (V1 to V7).
+Where a test does not exist yet, the case stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +20,12 @@ the plan added cases S1 and S2. Where a test does not exist yet, the case stays 
      - Sense nodes precharged to VDD leave the reference copy no headroom, so the trip becomes
        I_ref + C V/t and the erased edge loses its margin.
      - high
-     - Each sense node is equalised to VPRE, a stiff copy of the reference level, while a sink of the
-       reference current holds its bitline at the read level. The reference node itself is never switched.
-     - offset bench: ``trip_shift_ua`` is the largest move of any latch's trip when the strobe is taken
-       30% earlier or later, judged by the project's row ``sense_trip_timing`` (0.5 uA)
+     - Each data line ends in a diode-connected pMOS load matched to the reference load, and a switched
+       sink of the reference current holds it at its read level in precharge. No node is switched to a
+       mid-rail level, and the reference node RSN is never switched.
+     - offset bench: ``trip_shift_ua`` is the largest move of any latch's SN-RSN balance point when the
+       strobe is taken 30% earlier, judged by the project's row ``sense_trip_timing`` (0.5 uA). A later
+       strobe cannot be read from SN, because the resolving latch kicks it once SAE has risen.
    * - R2
      - A reference wordline that falls with CLK recharges the mirror gate on every read.
      - high
@@ -89,3 +93,65 @@ the plan added cases S1 and S2. Where a test does not exist yet, the case stays 
      - PD parks every sense node, VPRE and RSN at VDD, holds the timer's trip node and NB at VSS, and
        forces Q low, whatever CLK does.
      - powerdown bench: current with CLK high and with CLK low, 4 to 5 us and 9 to 10 us after PD rises
+   * - R11
+     - A latch reset to VSS with an nMOS copy of the reference on one side carries nothing from that
+       side at Vds = 0, so programmed cells read as 1 at ff.
+     - high
+     - Both latch nodes are fed by cascoded pMOS copies, one on SN and one on RSN, which are saturated
+       from VSS; a cross-coupled nMOS pair regenerates.
+     - checkerboard (pattern bench) at ff and every corner; offset bench at every corner
+   * - R12
+     - A resolving latch kicks the shared RSN line through its copy and moves a neighbour's decision.
+     - medium
+     - Every copy is cascoded; RSN carries 220 fF and NB 55 fF of kit MIM capacitance. The kick that
+       remains comes once a latch swings to the rail, after the decisions of the word.
+     - trim bench at every corner: a word of three strongly erased bits and bit 0 at the programmed
+       edge, and a word of three strongly programmed bits and bit 0 at the erased edge
+   * - R13
+     - A replica line with no sink floats after wake-up, so the first SAE comes late; a mismatched
+       replica with a high trip fraction never fires.
+     - high
+     - A sink at a quarter of the reference current holds the replica line in precharge, the replica
+       trips at half the reference current, its charge is set in the trim with the reference, and a
+       delay from CLK (about 6 ns at ss) forces SAE.
+     - access bench (the first read follows a 500 ns wake-up) at every corner; trim bench over 30
+       samples at every corner, with the row ``replica_timer_margin``
+   * - V1
+     - At ss the pMOS equaliser had no overdrive at the mid-rail sense level, the replica node sat
+       near VSS and SAE fired before the wordline. Every read after the first returned 1.
+     - high
+     - Diode-loaded current-mode sensing as above.
+     - access, checkerboard and wake-up benches at ss, sf and fs
+   * - V2
+     - Runs stopped with "Timestep too small": the default chgtol of 1e-14 C let a step run through a
+       latch's switching.
+     - high
+     - chgtol 1e-16 in the configuration's options, for every run.
+     - every corner and sample of every bench; doc/failures.rst records what is still seen
+   * - V3
+     - The trim bench read its edge cells at 1.2 V at every corner.
+     - high
+     - The trim is a command bench in Python. Each phase is its own run with the supply and temperature
+       set in its deck, and each run prints what it ran at; the bench fails if a phase ran elsewhere.
+     - trim bench output (``trim_``, ``corner_`` and ``repeat_`` supply and temperature)
+   * - V4
+     - The window bench held its sense node with an ideal source.
+     - medium
+     - Each cell of the window bench is read through a mux leg, a clamp and a diode load, as the
+       reference line is in the macro.
+     - window rows at tt
+   * - V5
+     - Two judged figures had no known-answer test.
+     - medium
+     - Known-answer and bad-input tests of the slice measurements, the trim and the edge check.
+     - unit tests (tests/test_slice.py)
+   * - V6
+     - A runner and parser of the project's own stood beside signoff.
+     - low
+     - The window search, the corner report and the cycle timing run benches through ``signoff sim``.
+     - none needed
+   * - V7
+     - The crossings of the specification's ranges ran on the window bench only.
+     - medium
+     - ``make crossings`` runs the window and access benches at every crossing, results in the README.
+     - ``make crossings``

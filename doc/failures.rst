@@ -43,40 +43,99 @@ four times its resting current.
 Equaliser too weak at the slow corner
 -------------------------------------
 
-At ss (1.08 V, -20 C) the sense nodes sit near 0.55 V, where the pMOS equaliser has under 0.1 V of
-overdrive. The offset bench there showed the data sense nodes left at 0.25 to 0.45 V at the end of the
-precharge phase and SAE again firing early, so the decisions did not follow the cell current. This is
-not fixed in the first cut. The fix planned is a transmission-gate equaliser together with a lower sense
-level, and the rows that it breaks are on the pending list.
+The first cut equalised each sense node to VPRE, a copy of the reference level near mid-rail, through a
+pMOS switch, and compared SN with RSN in a voltage latch. At ss (1.08 V, -20 C) the switch saw 0.53 V of
+Vsg against a threshold of about 0.60 V, so a newly selected column left SN near 0.27 V at the end of
+precharge while RSN sat at 0.55 V. The replica node had no pull-up at all and sat at 0.08 V, so SAE fired
+0.6 ns after CLK, before the wordline, and every read after the first returned 1. The latch's nMOS pair
+was also below threshold at a 0.55 V common mode. fs failed the same way more mildly.
+
+The fix replaced the whole path with current-mode sensing. Each data line ends in a diode-connected pMOS
+load matched to the reference load, so SN finds its own level and nothing is switched to mid-rail. A
+switched sink of the reference current holds each selected line at its read level in precharge, and a
+quarter-current sink holds the replica line. Each latch has two nodes reset to VSS and fed by cascoded
+pMOS copies of SN and RSN, with a cross-coupled nMOS pair. The access bench then read correctly at all
+five corners.
+
+Slow decisions at the slow corner
+---------------------------------
+
+The first current-mode version, with 8u/1u loads and copies, read correctly at ss but took 9.9 ns. SN
+and the replica node settled with a time constant near 1.5 ns, because each carried about 150 fF of gate,
+and the replica's trip node rose at only 0.3 of the reference current. Loads and copies of 4u/0.5u
+brought ss to 6.5 ns, a trip at half the reference current against a doubled replica copy to 5.5 ns, and
+sense copies of twice the load (8u/0.5u) with a trip inverter skewed low to 5.8 ns on the extracted
+array, where the edge cells and wiring had cost 1.3 ns.
+
+Output latch node named like its port
+-------------------------------------
+
+The first output latch had an inner node ``q`` beside its port ``Q``. ngspice folds case, so both were
+one net, and every read gave a voided access time. The inner nodes are now ``state`` and ``stateb``.
+
+Backstop early when hot
+-----------------------
+
+The SAE backstop charged a MIM capacitor through an rhigh resistor. rhigh falls by about 0.23% per kelvin,
+so at fs (85 C) the backstop fired only 0.36 ns after the slowest latch had resolved, against about 2 ns at
+ss. The resistor is now rppd, whose coefficient is +170 ppm per kelvin.
+
+Trip timing unreadable after the strobe
+---------------------------------------
+
+The project's row on the trip's move with the strobe takes the cell current at which SN equals RSN at the
+strobe time scaled by 0.7 and 1.3. With the current-mode latch, the 1.3 point came after the latch had
+resolved, and the resolving latch kicks SN through its copy by several millivolts, so the balance moved by
+1.2 uA although nothing in the precharge had changed. Only the earlier strobe is taken now. The precharge
+transient decays after the nominal strobe, so the earlier strobe is the larger move.
+
+Trim bench read its edges at 1.2 V
+----------------------------------
+
+The trim bench kept the corner's supply in a ``.csparam``, which ngspice evaluates again at every
+``reset``. After the 27 C phase set the supply to 1.2 V, the edge reads ran at 1.2 V at every corner, and
+the trim figures of the first landing are void. The trim is now a command bench in Python. Each phase is
+its own ngspice run with the supply and temperature in its deck, each run prints what it ran at, and the
+bench fails when a phase ran anywhere else.
+
+Window bench with an ideal sense node
+-------------------------------------
+
+The window bench, whose charges every bench uses, held SN with an ideal source at half the supply. It now
+reads each cell through a mux leg, a clamp and a diode load, as the reference line is built in the macro.
+With the real load the programmed edge moved from 1.000 to 1.063 uA, and the charges were searched again.
 
 Full-macro transients stopping with "Timestep too small"
 --------------------------------------------------------
 
-The wake-up and checkerboard benches stopped with "Timestep too small" about 1.6 ns after a rising CLK
-edge, at the strobe, after 20 to 100 reads. The node that ngspice names is only the first node of the
-netlist: with the stored-charge sources moved to the end of the deck it named a kit buffer's inner node
-instead, so the whole solution fails to converge at that instant. Runs tried at tt on the same deck:
+The wake-up and checkerboard benches of the first cut stopped with "Timestep too small" near the strobe,
+naming the first node of the netlist. The cause was found by logging the kit's PSP evaluations.
+ngspice's default chgtol (1e-14 C) is larger than the charge on these nodes (about 1e-15 C), so the charge
+check of the step control was off. Steps of 60 to 190 ps ran straight through a latch's switching, Newton
+ran away (one output latch node reached 33 V, then 1e12 V), PSP returned NaN, and every smaller retry
+started from that NaN. Every node was then NaN, so ngspice named the first one. Tries on the first cut:
 
 ================================================  =======================================
 Settings (gear, KLU)                              Result
 ================================================  =======================================
 reltol 1e-4                                       stopped at 441 ns
-reltol 1e-3                                       stopped at 741 ns
-reltol 1e-3, maxord 2 / itl4 40                   stopped at 741 ns
-reltol 1e-3, abstol 1e-10, vntol 1e-5             stopped at 441 ns
-trap, reltol 1e-3                                 stopped at 1.10 us
-reltol 2e-3, vntol 1e-4                           64 reads, 0 errors; after a timer change,
-                                                  stopped at 1.26 us, then at 1.02 us
 reltol 1e-3, vntol 1e-4                           64 reads, 0 errors
-reltol 1.5e-3, vntol 1e-4                         64 reads, 0 errors
-reltol 5e-3                                       64 reads with 45 bit errors (cause not
-                                                  examined, so no looser setting is used)
+reltol 2e-3, vntol 1e-4                           stopped at 1.26 us, then at 1.02 us
+trap, reltol 1e-3                                 stopped at 1.10 us
+chgtol 1e-15                                      still stopped
+chgtol 1e-16                                      completed both reproducers
 ================================================  =======================================
 
-The cause is not found yet. Swapping the clamp-bias resistors for ideal ones, dropping the MIM decoupling
-capacitor, and an rshunt of 1e15 or 1e14 ohm each moved the failure to another read without removing it,
-so the stop is sensitive to the exact sequence of time steps. The wake-up bench runs at reltol 1e-3 with
-vntol 1e-4, which completed its 64 reads at tt on the netlist that is signed off. The checkerboard bench
-runs at reltol 1.5e-3 with vntol 1e-4, which completed its 128 reads at tt, where reltol 2e-3 had stopped
-at 2.96 us, and the read-power bench at reltol 1e-3, where 2e-3 had stopped at 0.46 us. Any change to the netlist or a bench can move the failure back into a run, so the rows that
-end with this message are on the pending list with it as their reason.
+Every run now has chgtol 1e-16 from the configuration. It does not cover every case. A 64-read wake-up at
+tt on the current-mode path still stopped at 1.482 us, 2 ns into a read, naming the first node of the
+netlist. Its waves show the replica's trip node rising slowly with steps of 0.26 ns until it reached the
+threshold of an inverter that fed a positive-feedback pMOS back onto it. The next step went through the
+snap. The trip node has no feedback now, and the inverter that watches it is skewed low instead.
+
+Accuracy of the step settings
+-----------------------------
+
+The full-macro benches cap the step at 2 ns. Against a run at reltol 1e-4 and vntol 1e-6, reltol 2e-3
+put SAE up to 360 ps early and reltol 2e-3 with trtol 20 misread the access pattern. reltol 1e-3 with
+vntol 1e-4 or 1e-5 kept SAE within 6 ps over three reads, so every transient runs at reltol 1e-3 and vntol
+1e-4. trap integration was cheaper but put SAE 200 to 500 ps early.

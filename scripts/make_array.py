@@ -110,9 +110,8 @@ def slice_lines():
     yield ".subckt read_slice VDD VSS PD CLK Q0 Q1 Q2 Q3 SL0 SL1 SL2 SL3 SLREF"
     yield "xbuffer CLK PD clki clkn pdi pdb VDD VSS control_buffer"
     yield "xpre VSS VSS clki p0 p1 p2 p3 VDD VSS row_predecoder"
-    yield "xpredummy VSS VSS clki dp0 dp1 dp2 dp3 VDD VSS row_predecoder"
     yield "xrow0 p0 VDD pdi wl0 cg0 VDD VSS row_driver"
-    yield "xdummy dp0 VDD pdi dwl dcg VDD VSS row_driver"
+    yield "xdummy p0 VDD pdi dwl dcg VDD VSS row_driver"
     yield "xrefrow pdb pdb pdi rwl rcg VDD VSS row_driver"
 
     yield "* column 0 of each bit, row 0 selected; each bit's source line is its own port"
@@ -130,7 +129,8 @@ def slice_lines():
     yield f"xload_dwl VSS dwl VSS VSS sg13_hv_nmos w={width}u l=0.45u"
 
     bitlines = " ".join(f"bl{c}" if c % 4 == 0 else "VSS" for c in range(COLUMNS))
-    yield f"xcolumns {bitlines} rbl pbl dwl VSS VSS clki clkn pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path"
+    # Address 0 selects the first leg of every mux, so the select lines sit at the rails.
+    yield f"xcolumns {bitlines} rbl pbl dwl VDD VSS VSS VSS VSS VDD VDD VDD clki clkn pdi pdb Q0 Q1 Q2 Q3 VDD VSS column_path"
 
     yield "* estimated wire loads"
     for net in ["bl0", "bl4", "bl8", "bl12", "rbl", "pbl"]:

@@ -274,7 +274,7 @@ def access_report(waves: Waves, reads: list[Read], expected: list[int], vdd: flo
         reasons.append(f"{plural(len(comparison.wrong_reads), 'wrong read')}, "
                        f"first read {number} word {word} expected {wanted}")
     if reasons:
-        return void(reasons)
+        return void(reasons, comparison.bit_errors)
 
     threshold = 0.5 * vdd
     q_crossings = [crossings(waves.time, q, threshold)[0] for q in waves.q]
@@ -302,11 +302,11 @@ def access_report(waves: Waves, reads: list[Read], expected: list[int], vdd: flo
     if not any(toggles):
         reasons.append("no bit toggled in any read")
     if reasons:
-        return void(reasons)
+        return void(reasons, comparison.bit_errors)
 
     overall = max((entry + (bit,) for bit, entry in enumerate(slowest) if entry), key=lambda entry: entry[0])
     delay, number, rise, bit = overall
-    lines = [f"t_access_ns = {delay * 1e9:.4f}",
+    lines = [f"bit_errors = {comparison.bit_errors}", f"t_access_ns = {delay * 1e9:.4f}",
              f"slowest: read {number} bit q{bit}, CLK rising at {rise * 1e9:.4f} ns"]
     for bit, entry in enumerate(slowest):
         if entry:
@@ -316,8 +316,9 @@ def access_report(waves: Waves, reads: list[Read], expected: list[int], vdd: flo
     return lines
 
 
-def void(reasons: list[str]) -> list[str]:
-    return ["access_void = 1"] + [f"reason: {reason}" for reason in reasons]
+def void(reasons: list[str], bit_errors: int) -> list[str]:
+    """No access time, but the bit errors still stand, so a wrong read fails a row by its figure."""
+    return [f"bit_errors = {bit_errors}", "access_void = 1"] + [f"reason: {reason}" for reason in reasons]
 
 
 # Command line

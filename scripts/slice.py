@@ -19,7 +19,7 @@ STEP_NS = 3.0
 MAX_STEP_NS = 2
 LATCH_LEVEL = 0.2
 GATES = [f"xd{bit}.fg" for bit in range(BITS)] + ["xref.fg", "xrep.fg"]
-WAVES = (["v(clk)", "v(xslice.xcolumns.sae)", "v(vdd)"]
+WAVES = (["v(clk)", "v(xslice.xcolumns.sae)", "v(xslice.xcolumns.xtimer.late)", "v(vdd)"]
          + [f"v(xslice.xcolumns.one{bit})" for bit in range(BITS)]
          + [f"v(xslice.xcolumns.zero{bit})" for bit in range(BITS)]
          + [f"v(q{bit})" for bit in range(BITS)]
@@ -33,13 +33,19 @@ class SliceError(Exception):
 
 @dataclass
 class Read:
-    """One sense phase: each bit's decision, its cell current and the reference current at SAE, and the latch split."""
+    """One sense phase: each bit's decision, its cell current and the reference current at SAE, and the latch split.
+
+    Times are in seconds: the strobe (SAE at half the supply), the slowest latch resolved (its nodes half the supply
+    apart) and the backstop (the delay node at half the supply, None if it never gets there in the phase).
+    """
     rise: float
     strobe: float
     decisions: list
     cells: list
     reference: float
     splits: list
+    resolved: float = 0.0
+    backstop: float = None
 
 
 # Signoff environment
@@ -64,11 +70,29 @@ def schedule(data, reference, replica):
     return plan
 
 
+def conditions(log):
+    """Supply and temperature that the run printed of itself: {'phase_vdd_v': ..., 'phase_temp_c': ...}."""
+    found = {}
+    for line in log.split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in ("phase_vdd_v", "phase_temp_c"):
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise SliceError(f"the run printed a bad value: {line.strip()}") from None
+    if len(found) != 2:
+        raise SliceError("the run did not print its supply and temperature")
+    return found
+
+
 def run(folder, header, netlist, plan, vdd, temp=None, run_vdd=None):
-    """Simulates one plan and returns its reads and waves. run_vdd and temp override the corner's for 27 C phases."""
-    simulate(folder, deck(plan, header, netlist, temp, run_vdd))
+    """Simulates one plan; returns its reads, its waves and the supply and temperature it ran at.
+
+    run_vdd and temp override the corner's, for the 27 C phases of the trim.
+    """
+    log = simulate(folder, deck(plan, header, netlist, temp, run_vdd))
     columns = load(Path(folder) / "waves.txt")
-    return reads(columns, run_vdd if run_vdd is not None else vdd), columns
+    return reads(columns, run_vdd if run_vdd is not None else vdd), columns, conditions(log)
 
 
 # Deck
@@ -219,7 +243,7 @@ def reads(columns, vdd):
         strobe = crossing(time, sae, vdd / 2, start, stop)
         if strobe is None:
             raise SliceError(f"SAE never rose in the read at {rise:.1f} ns")
-        decisions, cells, splits = [], [], []
+        decisions, cells, splits, resolved = [], [], [], []
         for bit in range(BITS):
             one, zero, output, current = need(columns, f"one{bit}", f"zero{bit}", f"q{bit}", f"vsl{bit}")
             level = at(time, output, stop - 0.2e-9)
@@ -228,12 +252,17 @@ def reads(columns, vdd):
             decisions.append(int(level > vdd / 2))
             cells.append(at(time, current, strobe))
             larger = np.maximum(one, zero)
-            when = crossing(time, larger, LATCH_LEVEL * vdd, strobe - 0.05e-9, stop)
+            when = crossing(time, larger, LATCH_LEVEL * vdd, start, stop)
             if when is None:
                 raise SliceError(f"latch {bit} never left reset in the read at {rise:.1f} ns")
             splits.append(at(time, one, when) - at(time, zero, when))
+            apart = crossing(time, np.abs(one - zero), vdd / 2, start, stop)
+            if apart is None:
+                raise SliceError(f"latch {bit} never resolved in the read at {rise:.1f} ns")
+            resolved.append(apart)
+        late = crossing(time, columns["late"], vdd / 2, start, stop) if "late" in columns else None
         reference = at(time, need(columns, "vslref")[0], strobe)
-        found.append(Read(rise, strobe, decisions, cells, reference, splits))
+        found.append(Read(rise, strobe, decisions, cells, reference, splits, max(resolved), late))
     if not found:
         raise SliceError("the run holds no complete read")
     return found

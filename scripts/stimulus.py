@@ -27,7 +27,8 @@ class StimulusError(Exception):
 
 def read_charges(path=CHARGES):
     values = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", Path(path).read_text()))
-    wanted = ("q_erased", "q_programmed", "q_reference", "q_per_volt")
+    wanted = ("q_erased", "q_programmed", "q_reference", "q_per_volt",
+              "q_slice_erased", "q_slice_programmed", "q_slice_reference", "q_slice_per_volt")
     if missing := [name for name in wanted if name not in values]:
         raise StimulusError(f"{path} lacks {', '.join(missing)}")
     return {name: float(values[name]) for name in wanted}
@@ -132,9 +133,9 @@ class Sequence:
         return self.time
 
 
-def tran(end_ns):
-    """Transient to end_ns. Steps are capped at MAX_STEP_NS, where SAE stays within 34 ps of a reltol 1e-4 run."""
-    return f".tran 0.1n {end_ns:.1f}n 0 {MAX_STEP_NS}n"
+def tran(end_ns, max_step_ns=MAX_STEP_NS):
+    """Transient to end_ns. Reads cap the step at MAX_STEP_NS, where SAE stays within 10 ps of a reltol 1e-4 run."""
+    return f".tran 0.1n {end_ns:.1f}n 0 {max_step_ns}n"
 
 
 def write(path, lines, words=None):
@@ -157,6 +158,24 @@ def wakeup(charges):
     return lines, [word(image, address) for _, address in sequence.reads]
 
 
+def cycle(charges, reads=2):
+    """The first addresses of the wake-up image with its cell spread, for timing read cycles outside CI."""
+    image = seeded_image("wakeup-image-v1")
+    sequence = Sequence()
+    for address in range(reads):
+        sequence.read(address)
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
+    lines.append(tran(sequence.end_ns))
+    return lines, [word(image, address) for _, address in sequence.reads]
+
+
+def window_holds():
+    """Bench resistors on every floating gate of the array but the three that the window bench charges itself."""
+    charged = {"xr15c13.fg", "xr15c14.fg", "xr15c15.fg"}
+    gates = [make_array.extracted(name) for name, _ in make_array.floating_gates() if name not in charged]
+    return [f"rh_{gate} xarray.{gate} 0 1e15" for gate in gates]
+
+
 def pattern(charges):
     first, second = checkerboard(), checkerboard(invert=True)
     sequence = Sequence()
@@ -176,12 +195,15 @@ def pattern(charges):
 
 
 def access(charges):
-    """Address 63 holds F and 62 holds 0, both at the edge charges, so every Q toggles both ways on row 15."""
+    """Address 63 holds F and 62 holds 0, both at the edge charges, so every Q toggles both ways on row 15.
+
+    The first read returns F, so it is timed from Q held low in power-down, 500 ns after PD fell.
+    """
     image = [[False] * 16 for _ in range(16)]
     for bit in range(4):
         image[15][4 * bit + 3] = True
     sequence = Sequence()
-    for address in (62, 63, 62, 63, 62):
+    for address in (63, 62, 63, 62, 63):
         sequence.read(address)
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
     lines.append(tran(sequence.end_ns))
@@ -205,7 +227,11 @@ def read_power(charges):
 
 
 def powerdown(charges):
-    """PD rises 2 ns into the sense phase of the third read; CLK then stays high 5 us and low 5 us."""
+    """PD rises 2 ns into the sense phase of the third read; CLK then stays high 3 us and low 3 us.
+
+    Each current is averaged over the last microsecond of its part, 2 us after PD or CLK last moved. Nothing switches
+    there, so the step may grow to 10 ns.
+    """
     image = seeded_image("wakeup-image-v1")
     sequence = Sequence()
     for address in (5, 6, 7):
@@ -213,14 +239,25 @@ def powerdown(charges):
     rise = sequence.reads[-1][0]
     pd_rise = rise + 2.0
     sequence.pd.append((pd_rise, 1))
-    sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + [(pd_rise + 5000.0, 0)]
+    sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + [(pd_rise + 3000.0, 0)]
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
-    lines.append(tran(pd_rise + 10000.0))
-    control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4", "save i(vdd) v(q0) v(q1) v(q2) v(q3)", "run",
-               f"meas tran idd_high avg i(vdd) from={pd_rise + 4000:.1f}n to={pd_rise + 5000:.1f}n",
-               f"meas tran idd_low avg i(vdd) from={pd_rise + 9000:.1f}n to={pd_rise + 10000:.1f}n",
+    lines.append(tran(pd_rise + 6000.0, 10))
+    # Every node of the read path must sit at one rail or the other, whatever CLK does.
+    nodes = [f"xmacro.xcolumns.{node}" for node in ("sn0", "sn1", "sn2", "sn3", "rsn", "snr", "rst", "nb", "nbq",
+                                                    "xtimer.trip", "xtimer.late", "sae", "vclamp")]
+    nodes += [f"xmacro.xcolumns.{side}{bit}" for side in ("one", "zero") for bit in range(4)]
+    parked = [f"let rail_{index} = min(abs(v({node})), abs(v(vdd) - v({node})))" for index, node in enumerate(nodes)]
+    for number, when in enumerate((pd_rise + 3000.0, pd_rise + 6000.0)):
+        for index, _ in enumerate(nodes):
+            parked += [f"meas tran off_{number}_{index} find rail_{index} at={when - 1:.1f}n",
+                       f"if off_{number}_{index} > parked_max", f"  let parked_max = off_{number}_{index}", "end"]
+    control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4",
+               "save i(vdd) v(q0) v(q1) v(q2) v(q3) v(vdd) " + " ".join(f"v({node})" for node in nodes), "run",
+               "let parked_max = 0", *parked, "let parked_mv = parked_max * 1e3", "print parked_mv",
+               f"meas tran idd_high avg i(vdd) from={pd_rise + 2000:.1f}n to={pd_rise + 3000:.1f}n",
+               f"meas tran idd_low avg i(vdd) from={pd_rise + 5000:.1f}n to={pd_rise + 6000:.1f}n",
                "let q_sum = v(q0) + v(q1) + v(q2) + v(q3)",
-               f"meas tran q_max max q_sum from={pd_rise + 100:.1f}n to={pd_rise + 10000:.1f}n",
+               f"meas tran q_max max q_sum from={pd_rise + 100:.1f}n to={pd_rise + 6000:.1f}n",
                "let idd_clk_high_ua = -idd_high * 1e6", "let idd_clk_low_ua = -idd_low * 1e6",
                "let idd_ua = idd_clk_high_ua", "if idd_clk_low_ua > idd_ua", "  let idd_ua = idd_clk_low_ua", "end",
                "let q_sum_max_mv = q_max * 1e3",
@@ -263,179 +300,22 @@ def disturb_control(elements, window, charges):
     return lines
 
 
-# Slice runs
-
-SLICE_WAKE_NS = 40.0
-STEP_CHARGE_NS = 3.0
-OFFSET_STEPS = 9
-OFFSET_STEP_C = 0.1e-15
-
-
-def slice_charges(charges, data, reference):
-    found = {}
-    for name, (role, bit, _) in make_array.slice_floating_gates():
-        if role == "data":
-            found[name] = data[bit]
-        elif role == "reference":
-            found[name] = reference
-        elif role == "replica":
-            found[name] = charges["q_reference"]
-        else:
-            found[name] = charges["q_programmed"]
-    return found
-
-
-def step_sources(prefix, steps):
-    """Charge steps early in precharge phases: [(start_ns, {gate: charge})], 3 ns trapezoids."""
-    lines = []
-    by_gate = {}
-    for start, moves in steps:
-        for name, charge in moves.items():
-            if charge:
-                by_gate.setdefault(name, []).append((start, charge))
-    for name, pulses in by_gate.items():
-        points = ["0 0"]
-        for start, charge in pulses:
-            current = charge / ((STEP_CHARGE_NS - 0.5) * 1e-9)
-            points += [f"{start:.4f}n 0", f"{start + 0.5:.4f}n {current:.6g}",
-                       f"{start + STEP_CHARGE_NS - 0.5:.4f}n {current:.6g}", f"{start + STEP_CHARGE_NS:.4f}n 0"]
-        node = f"{prefix}.{name}"
-        lines.append(f"is_{node.replace('.', '_')} 0 {node} pwl({' '.join(points)})")
-    return lines
-
-
-def slice_sequence(reads):
-    sequence = Sequence()
-    sequence.time = PD_FALL_NS + SLICE_WAKE_NS
-    for _ in range(reads):
-        sequence.read(0)
-    return sequence
-
-
-def offset(charges):
-    """Each bit's cell climbs from 0.4 fC under the reference charge to 0.4 fC over it, one step a read."""
-    low = charges["q_reference"] - OFFSET_STEP_C * (OFFSET_STEPS - 1) / 2
-    sequence = slice_sequence(OFFSET_STEPS)
-    lines = charge_sources("xslice", slice_charges(charges, [low] * 4, charges["q_reference"]))
-    gates = [f"xd{bit}.fg" for bit in range(4)]
-    steps = [(rise - 9.5, dict.fromkeys(gates, OFFSET_STEP_C)) for rise, _ in sequence.reads[1:]]
-    lines += step_sources("xslice", steps) + sequence.sources()[:2]
-    lines.append(tran(sequence.end_ns))
-    return lines, None
-
-
-TRIM_STEPS = 7
-TRIM_STEP_C = 0.2e-15
-TRIM_TARGET_A = 10e-6
-
-
-def trim(charges):
-    """Reference staircase at 27 C with bit 0 at the trim cell's charge, or, at the corner, every bit erased then programmed.
-
-    The parameter trim_phase picks the part; q_trimmed is the reference charge for the corner part.
-    """
-    sequence = slice_sequence(TRIM_STEPS)
-    references = [charges["q_reference"] + TRIM_STEP_C * (k - (TRIM_STEPS - 1) / 2) for k in range(TRIM_STEPS)]
-    data = [f"xd{bit}.fg" for bit in range(4)]
-    first = {"xref.fg": f"trim_phase ? {references[0]:.6e} : q_trimmed",
-             data[0]: f"trim_phase ? {charges['q_reference']:.6e} : {charges['q_erased']:.6e}",
-             **{gate: f"trim_phase ? {charges['q_programmed']:.6e} : {charges['q_erased']:.6e}" for gate in data[1:]},
-             "xrep.fg": f"{charges['q_reference']:.6e}"}
-    lines = [f".param trim_phase=1 q_trimmed={charges['q_reference']:.6e}", ".csparam vdd_corner={vdd}"]
-    for gate, charge in first.items():
-        node = f"xslice.{gate}"
-        tag = node.replace(".", "_")
-        lines.append(f"iq_{tag} 0 {node} pwl(0 0 1n {{({charge}) / 9e-9}} 9n {{({charge}) / 9e-9}} 10n 0)")
-        lines.append(f"rh_{tag} {node} 0 1e15")
-    steps = {"xref.fg": [(rise - 9.5, f"trim_phase * {TRIM_STEP_C:.6e}") for rise, _ in sequence.reads[1:]]}
-    swap = f"(1 - trim_phase) * {charges['q_programmed'] - charges['q_erased']:.6e}"
-    for gate in data:
-        steps[gate] = [(sequence.reads[1][0] - 9.5, swap)]
-    for gate, pulses in steps.items():
-        points = ["0 0"]
-        for start, charge in pulses:
-            current = f"{{({charge}) / {(STEP_CHARGE_NS - 0.5) * 1e-9:.3e}}}"
-            points += [f"{start:.4f}n 0", f"{start + 0.5:.4f}n {current}", f"{start + STEP_CHARGE_NS - 0.5:.4f}n {current}",
-                       f"{start + STEP_CHARGE_NS:.4f}n 0"]
-        node = f"xslice.{gate}"
-        lines.append(f"is_{node.replace('.', '_')} 0 {node} pwl({' '.join(points)})")
-    lines += sequence.sources()[:2]
-    lines.append(tran(sequence.end_ns))
-    ends = {"trim_end_ns": sequence.end_ns - ADDRESS_LEAD_NS, "edge_end_ns": sequence.reads[1][0] + PERIOD_NS - ADDRESS_LEAD_NS}
-    plan = [f"steps {TRIM_STEPS}", *(f"{key} {value:.1f}" for key, value in ends.items())]
-    plan += [f"reference {q:.6e}" for q in references] + [f"read {rise:.4f}" for rise, _ in sequence.reads]
-    return lines, plan
-
-
-SLICE_WAVES = ("v(clk) v(xslice.xcolumns.sae) v(xslice.xcolumns.rsn) v(xslice.xcolumns.sn0) v(xslice.xcolumns.sn1) "
-               "v(xslice.xcolumns.sn2) v(xslice.xcolumns.sn3) v(q0) v(q1) v(q2) v(q3) "
-               "i(vsl0) i(vsl1) i(vsl2) i(vsl3) i(vslref)")
-
-
-def trim_search(plan):
-    """Control lines that find, from the trim run just made, the reference charge at which bit 0 trips at 10 uA."""
-    references = [float(line.split()[1]) for line in plan if line.startswith("reference")]
-    rises = [float(line.split()[1]) for line in plan if line.startswith("read")]
-    lines = ["let diff0 = v(xslice.xcolumns.sn0) - v(xslice.xcolumns.rsn)"]
-    for j, rise in enumerate(rises):
-        lines += [f"meas tran sae_{j} when v(xslice.xcolumns.sae)=0.6 rise=1 td={rise:.4f}n",
-                  f"meas tran dec_{j} find v(q0) at={rise + PERIOD_NS / 2 - 0.1:.4f}n",
-                  f"meas tran cell_{j} find i(vsl0) at=$&sae_{j}",
-                  f"meas tran ref_{j} find i(vslref) at=$&sae_{j}",
-                  f"meas tran dv_{j} find diff0 at=$&sae_{j}"]
-    lines += ["let qstar = 0", "let found = 0"]
-    for j in range(len(rises) - 1):
-        step = references[j + 1] - references[j]
-        lines += [f"if dec_{j} > 0.6", f"if dec_{j + 1} < 0.6", "if found < 0.5",
-                  "let frac = 0.5",
-                  f"if dv_{j} <= 0", f"if dv_{j + 1} > dv_{j}", f"if dv_{j + 1} >= 0",
-                  f"let frac = dv_{j} / (dv_{j} - dv_{j + 1})", "end", "end", "end",
-                  f"let cell = cell_{j} + frac * (cell_{j + 1} - cell_{j})",
-                  f"let slope = (ref_{j + 1} - ref_{j}) / {step:.6e}",
-                  f"let qstar = {references[j]:.6e} + frac * {step:.6e} + ({TRIM_TARGET_A:.3e} - cell) / slope",
-                  "let found = 1", "end", "end", "end"]
-    return lines
-
-
-def trim_control(plan):
-    """Trim at 27 C and 1.2 V, both edges at the corner with the trimmed reference, and the trim again at the end.
-
-    The mismatch draw stays through reset; the corner's temperature comes back with each reset.
-    """
-    values = dict(line.split() for line in plan if line.split()[0].endswith("_ns"))
-    trim_end, edge_end = values["trim_end_ns"], values["edge_end_ns"]
-    at_27 = ["alterparam trim_phase = 1", "alterparam vdd = 1.2", "reset", "option temp=27"]
-    return [".control", "set noprogress", "option method=gear reltol=1e-4", f"save {SLICE_WAVES}",
-            "set wr_singlescale", "set wr_vecnames",
-            *at_27, f"tran 0.2n {trim_end}n", f"wrdata trim.txt {SLICE_WAVES}",
-            *trim_search(plan),
-            "let trim_used_fc = qstar * 1e15", "print trim_used_fc found",
-            'set q_trimmed = "$&qstar"', "set vdd_corner = \"$&vdd_corner\"",
-            "alterparam trim_phase = 0", "alterparam q_trimmed = $q_trimmed", "alterparam vdd = $vdd_corner", "reset",
-            f"tran 0.2n {edge_end}n", f"wrdata corner.txt {SLICE_WAVES}",
-            *at_27, f"tran 0.2n {trim_end}n", f"wrdata repeat.txt {SLICE_WAVES}", ".endc"]
-
-
-BENCHES = {"wakeup": wakeup, "pattern": pattern, "access": access, "read_power": read_power, "powerdown": powerdown, "offset": offset}
+BENCHES = {"wakeup": wakeup, "cycle": cycle, "pattern": pattern, "access": access, "read_power": read_power, "powerdown": powerdown}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=[*BENCHES, "disturb", "trim", "all"])
+    parser.add_argument("bench", choices=[*BENCHES, "disturb", "all"])
     parser.add_argument("--out", default="build/stimulus")
     parser.add_argument("--charges", default=str(CHARGES))
     args = parser.parse_args()
     charges = read_charges(args.charges)
-    for name in (list(BENCHES) + ["disturb", "trim"] if args.bench == "all" else [args.bench]):
+    write(Path(args.out) / "window_holds.spice", window_holds())
+    for name in (list(BENCHES) + ["disturb"] if args.bench == "all" else [args.bench]):
         if name == "disturb":
             lines, elements, window = disturb(charges)
             write(Path(args.out) / "disturb_control.spice", disturb_control(elements, window, charges))
             write(Path(args.out) / "disturb.spice", lines)
-        elif name == "trim":
-            lines, plan = trim(charges)
-            write(Path(args.out) / "trim.spice", lines)
-            (Path(args.out) / "trim.plan").write_text("\n".join(plan) + "\n")
-            write(Path(args.out) / "trim_control.spice", trim_control(plan))
         elif name in ("read_power", "powerdown"):
             lines, words, control = BENCHES[name](charges)
             write(Path(args.out) / f"{name}.spice", lines, words)

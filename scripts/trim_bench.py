@@ -9,15 +9,19 @@ import stimulus
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TARGET_A = 10e-6
-TRIM_STEP_C = 0.1e-15
-TRIM_READS = 5
+TRIM_STEP_C = 0.15e-15
+TRIM_READS = 3
 REPEAT_STEP_C = 0.05e-15
 STRONG_V = 0.3
+EXPECTED = [[1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 1, 1], [1, 0, 0, 0]]
 
 
-def phase(name, temp, vdd):
-    print(f"{name}_temp_c = {temp:g}")
-    print(f"{name}_vdd_v = {vdd:g}")
+def phase(name, printed, vdd, temp):
+    """Prints the supply and temperature of a phase as its run printed them, and fails if they are not the intended."""
+    print(f"{name}_temp_c = {printed['phase_temp_c']:g}")
+    print(f"{name}_vdd_v = {printed['phase_vdd_v']:g}")
+    if abs(printed["phase_vdd_v"] - vdd) > 1e-6 or abs(printed["phase_temp_c"] - temp) > 1e-6:
+        raise readslice.SliceError(f"the {name} phase ran at {printed}, not at {vdd} V and {temp} C")
 
 
 def trim_charge(found, references):
@@ -42,49 +46,64 @@ def trim_charge(found, references):
     return flip + (TARGET_A - cell) / slope, slope
 
 
+def edge_check(found, expected):
+    """Wrong decisions over the edge reads, and the least distance of any edge cell from the reference current (uA)."""
+    if len(found) != len(expected):
+        raise readslice.SliceError(f"{len(found)} edge reads for {len(expected)} expected words")
+    errors, margins = 0, []
+    for read, wanted in zip(found, expected):
+        for bit in range(readslice.BITS):
+            errors += read.decisions[bit] != wanted[bit]
+            margins.append((read.cells[bit] - read.reference) * 1e6 * (1 if wanted[bit] else -1))
+    return errors, min(margins)
+
+
+def timer_margin(found):
+    """Least time from the slowest latch resolving to the backstop, over the reads; the replica must win by this much."""
+    if any(read.backstop is None for read in found):
+        raise readslice.SliceError("the backstop never fired within a sense phase, so its margin is unknown")
+    return min(read.backstop - read.resolved for read in found)
+
+
 def main():
     folder, header, netlist, vdd, temp = readslice.environment()
     charges = stimulus.read_charges()
-    erased, programmed, nominal = charges["q_erased"], charges["q_programmed"], charges["q_reference"]
-    strong = STRONG_V * charges["q_per_volt"]
+    erased, programmed, nominal = charges["q_slice_erased"], charges["q_slice_programmed"], charges["q_slice_reference"]
+    strong = STRONG_V * charges["q_slice_per_volt"]
 
     # trim: bit 0's cell at the nominal reference charge, a staircase of reference charges
-    phase("trim", TRIM_TEMP, TRIM_VDD)
     references = [nominal + TRIM_STEP_C * (k - (TRIM_READS - 1) / 2) for k in range(TRIM_READS)]
     data = [[nominal] * TRIM_READS] + [[programmed] * TRIM_READS] * 3
     plan = readslice.schedule(data, nominal, nominal)
     plan["xref.fg"] = references
-    staircase, _ = readslice.run(folder / "trim", header, netlist, plan, vdd, TRIM_TEMP, TRIM_VDD)
+    staircase, _, printed = readslice.run(folder / "trim", header, netlist, plan, vdd, TRIM_TEMP, TRIM_VDD)
+    phase("trim", printed, TRIM_VDD, TRIM_TEMP)
     trimmed, slope = trim_charge(staircase, references)
     print(f"trim_q_fc = {trimmed * 1e15:.5f}")
 
     # both edges on every bit at the corner, the replica trimmed with the reference
-    phase("corner", temp, vdd)
     words = [
         [erased, erased, programmed, programmed],
         [programmed, programmed, erased, erased],
         [programmed, erased + strong, erased + strong, erased + strong],
         [erased, programmed - strong, programmed - strong, programmed - strong],
     ]
-    expected = [[1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 1, 1], [1, 0, 0, 0]]
     data = [[word[bit] for word in words] for bit in range(readslice.BITS)]
-    found, _ = readslice.run(folder / "corner", header, netlist, readslice.schedule(data, trimmed, trimmed), vdd)
-    errors, margins = 0, []
-    for read, wanted in zip(found, expected):
-        for bit in range(readslice.BITS):
-            errors += read.decisions[bit] != wanted[bit]
-            margins.append((read.cells[bit] - read.reference) * 1e6 * (1 if wanted[bit] else -1))
-    print(f"margin_ua = {min(margins):.4f}")
+    found, _, printed = readslice.run(folder / "corner", header, netlist, readslice.schedule(data, trimmed, trimmed), vdd)
+    phase("corner", printed, vdd, temp)
+    errors, margin = edge_check(found, EXPECTED)
+    print(f"margin_ua = {margin:.4f}")
+    print(f"timer_margin_ns = {timer_margin(found) * 1e9:.4f}")
     print(f"edge_errors = {errors}")
 
     # the trim point again at the end, from bit 0's cell stepped around the target
-    phase("repeat", TRIM_TEMP, TRIM_VDD)
     cell = sum(read.cells[0] for read in staircase) / len(staircase)
     cell_charge = nominal + (TARGET_A - cell) / slope
     steps = [cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]
     data = [steps] + [[programmed] * 2] * 3
-    found, _ = readslice.run(folder / "repeat", header, netlist, readslice.schedule(data, trimmed, trimmed), vdd,
-                             TRIM_TEMP, TRIM_VDD)
+    found, _, printed = readslice.run(folder / "repeat", header, netlist, readslice.schedule(data, trimmed, trimmed),
+                                      vdd, TRIM_TEMP, TRIM_VDD)
+    phase("repeat", printed, TRIM_VDD, TRIM_TEMP)
     point, side = readslice.trip([(read.cells[0], read.decisions[0], read.splits[0]) for read in found])
     if point is None:
         raise readslice.SliceError(f"after trim, bit 0 trips {side} both repeat reads")

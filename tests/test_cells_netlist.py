@@ -17,12 +17,12 @@ PORTS = {
     "row_driver": "PA PB PD WL CG VDD VSS",
     "col_predecoder": "A0 A1 PDB S0 S1 S2 S3 SB0 SB1 SB2 SB3 VDD VSS",
     "colmux4": "BL0 BL1 BL2 BL3 S0 S1 S2 S3 SB0 SB1 SB2 SB3 DL VDD VSS",
-    "bl_clamp": "SN DL VCLAMP VPRE CLK DWL NB PDB VDD VSS",
+    "bl_clamp": "SN DL VCLAMP DWL NB PDB VDD VSS",
     "clamp_bias": "VCLAMP PD PDB VDD VSS",
-    "ref_mirror": "RSN OUT0 OUT1 OUT2 OUT3 OUTR VPRE NB PD PDB VDD VSS",
-    "sense_amp": "SN REF SAE ONE_N ZERO_N VDD VSS",
-    "sense_timer": "SNR NB CLK PD SAE VDD VSS",
-    "output_latch": "ONE_N ZERO_N PDB Q VDD VSS",
+    "ref_mirror": "RSN NB NBQ PD VDD VSS",
+    "sense_amp": "SN RSN RST ONE ZERO VDD VSS",
+    "sense_timer": "SNR NB CLK CLKN PD PDB SAE RST VDD VSS",
+    "output_latch": "ONE ZERO PD Q VDD VSS",
     "control_buffer": "CLK PD CLKI CLKN PDI PDB VDD VSS",
 }
 CELLS = list(PORTS)

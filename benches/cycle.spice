@@ -1,0 +1,17 @@
+* cycle: power up, then read the first addresses of the wake-up image at 50 MHz, for timing one read cycle
+.include ../spice/agofloat.spice
+.include charges.spice
+.include macro_harness.spice
+.include ../build/stimulus/cycle.spice
+.param vdd=1.2
+
+.control
+set noprogress
+option method=gear reltol=1e-3 vntol=1e-4
+save v(clk) v(q0) v(q1) v(q2) v(q3)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+.endc
+.end

@@ -1,0 +1,540 @@
+"""Known answers for the read-slice measures of scripts/slice.py, offset_bench.py and trim_bench.py."""
+
+import itertools
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import offset_bench  # noqa: E402
+import slice as readslice  # noqa: E402
+import trim_bench  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+STROBE_NS = 1.103
+SAE_RAMP_NS = 0.2
+CELL_SLOPE = 1e-6 / NS
+REFERENCE_SLOPE = -0.5e-6 / NS
+TIME_STEP_NS = 0.01
+
+
+# Synthetic slice waves
+
+def strobe_of(rise_ns):
+    return (rise_ns + STROBE_NS) * NS
+
+
+def latch(decision, fast, slow, strobe, after_ns):
+    """Latch node pair (one, zero) after the strobe: both rise, the faster one wins and the other falls back."""
+    winner = [(0.0, 0.0), (0.3, 0.3 * fast), (1.0, VDD), (after_ns, VDD)]
+    loser = [(0.0, 0.0), (0.3, 0.3 * slow), (1.0, 0.0), (after_ns, 0.0)]
+    points = (winner, loser) if decision else (loser, winner)
+    return [[(strobe + t * NS, v) for t, v in nodes] for nodes in points]
+
+
+def slice_waves(reads, q_levels=None, sae=True, latches=True, late_ns=None):
+    """Columns of a slice run. reads: [(decisions, cells, reference, fast, slow)], one entry per read.
+
+    Cell and reference currents ramp through the read, so only the value at the strobe is the one given. The
+    faster latch node rises at fast V/ns and the slower at slow V/ns until they part.
+    """
+    rise_times = readslice.rises(len(reads))
+    end = rise_times[-1] + readslice.PERIOD_NS
+    time = np.round(np.arange(0.0, end + TIME_STEP_NS / 2, TIME_STEP_NS), 6) * NS
+    columns = {"time": time, "clk": np.zeros_like(time), "sae": np.zeros_like(time), "vslref": np.zeros_like(time)}
+    for bit in range(readslice.BITS):
+        for name in ("one", "zero", "q", "vsl"):
+            columns[f"{name}{bit}"] = np.zeros_like(time)
+    if late_ns is not None:
+        columns["late"] = np.zeros_like(time)
+
+    for k, (rise, (decisions, cells, reference, fast, slow)) in enumerate(zip(rise_times, reads)):
+        inside = (time >= rise * NS) & (time < (rise + readslice.PERIOD_NS) * NS)
+        high = (time >= rise * NS) & (time < (rise + readslice.PERIOD_NS / 2) * NS)
+        strobe = strobe_of(rise)
+        columns["clk"][high] = VDD
+        if sae:
+            ramp = np.clip((time - strobe) / (SAE_RAMP_NS * NS) + 0.5, 0.0, 1.0) * VDD
+            columns["sae"] = np.where(high, ramp, columns["sae"])
+        if late_ns is not None:
+            ramp = np.clip((time - (rise + late_ns) * NS) / (SAE_RAMP_NS * NS) + 0.5, 0.0, 1.0) * VDD
+            columns["late"] = np.where(high, ramp, columns["late"])
+        columns["vslref"][inside] = reference + REFERENCE_SLOPE * (time[inside] - strobe)
+        for bit in range(readslice.BITS):
+            columns[f"vsl{bit}"][inside] = cells[bit] + CELL_SLOPE * (time[inside] - strobe)
+            level = VDD * decisions[bit] if q_levels is None else q_levels[k][bit]
+            columns[f"q{bit}"][inside] = level
+            if latches:
+                one, zero = latch(decisions[bit], fast[bit], slow[bit], strobe, 8.0)
+                for name, nodes in (("one", one), ("zero", zero)):
+                    times, values = zip(*nodes)
+                    columns[f"{name}{bit}"] = np.where(high, np.interp(time, times, values), columns[f"{name}{bit}"])
+    return columns
+
+
+READS = [
+    ([1, 0, 1, 0], [12e-6, 7e-6, 15e-6, 3e-6], 10.0e-6, [1.0, 0.9, 1.2, 1.1], [0.8, 0.6, 0.7, 0.9]),
+    ([0, 1, 1, 0], [8e-6, 13e-6, 11e-6, 9e-6], 10.4e-6, [1.1, 1.0, 0.9, 1.3], [0.5, 0.85, 0.8, 0.7]),
+    ([1, 1, 0, 1], [14e-6, 16e-6, 6e-6, 10.5e-6], 9.7e-6, [0.95, 1.05, 1.0, 1.2], [0.9, 0.75, 0.6, 1.0]),
+]
+
+
+def expected_split(decision, fast, slow):
+    """one - zero when the faster node reaches LATCH_LEVEL * VDD."""
+    level = readslice.LATCH_LEVEL * VDD
+    gap = level - level * slow / fast
+    return gap if decision else -gap
+
+
+# load
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    return path
+
+
+def test_load_names_and_values(tmp_path):
+    path = write_table(tmp_path / "waves.txt", ["time", "v(xslice.xcolumns.sae)", "i(vsl0)", "v(q2)"],
+                       [["0", "0.1", "2e-6", "1.2"], ["1e-9", "0.7", "3e-6", "0"], ["2e-9", "1.1", "-1e-6", "0.5"]])
+    columns = readslice.load(path)
+    assert sorted(columns) == ["q2", "sae", "time", "vsl0"]
+    assert list(columns["sae"]) == [0.1, 0.7, 1.1]
+    assert list(columns["vsl0"]) == [2e-6, 3e-6, -1e-6]
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+
+
+@pytest.mark.parametrize("header, rows", [
+    (["time", "v(sae)"], [["0", "0.1"], ["1e-9", "0.x7"]]),
+    (["time", "v(sae)", "v(clk)"], [["0", "0.1"], ["1e-9", "0.7"]]),
+    (["time", "v(sae)"], [["0", "0.1"], ["1e-9"]]),
+    (["time", "v(sae)"], [["2e-9", "0.1"], ["1e-9", "0.7"]]),
+    (["time", "v(sae)"], [["0", "0.1"], ["1e-9", "nan"]]),
+    (["time", "v(sae)"], [["0", "0.1"]]),
+], ids=["garbled", "missing_column", "short_row", "backwards", "not_finite", "one_row"])
+def test_load_rejects_bad_tables(tmp_path, header, rows):
+    with pytest.raises(readslice.SliceError):
+        readslice.load(write_table(tmp_path / "waves.txt", header, rows))
+
+
+def test_load_rejects_empty_and_absent(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(readslice.SliceError):
+        readslice.load(tmp_path / "empty.txt")
+    with pytest.raises(readslice.SliceError):
+        readslice.load(tmp_path / "absent.txt")
+
+
+# reads
+
+def test_reads_known_answers():
+    found = readslice.reads(slice_waves(READS, late_ns=6.0), VDD)
+    assert len(found) == len(READS)
+    for read, rise, (decisions, cells, reference, fast, slow) in zip(found, readslice.rises(len(READS)), READS):
+        assert read.rise == rise
+        assert read.strobe == pytest.approx(strobe_of(rise), abs=1e-15)
+        assert read.decisions == decisions
+        assert read.cells == pytest.approx(cells, abs=1e-11)
+        assert read.reference == pytest.approx(reference, abs=1e-11)
+        splits = [expected_split(*entry) for entry in zip(decisions, fast, slow)]
+        assert read.splits == pytest.approx(splits, abs=1e-6)
+        assert read.backstop == pytest.approx((rise + 6.0) * NS, abs=1e-15)
+
+
+def test_reads_resolved_is_slowest_latch():
+    found = readslice.reads(slice_waves(READS), VDD)
+    for read, (_, _, _, fast, slow) in zip(found, READS):
+        times = []
+        for bit in range(readslice.BITS):
+            winner, loser = 0.3 * fast[bit], 0.3 * slow[bit]
+            times.append(0.3 + 0.7 * (VDD / 2 - (winner - loser)) / (VDD - winner + loser))
+        assert read.resolved == pytest.approx(read.strobe + max(times) * NS, abs=1e-15)
+        assert read.backstop is None
+
+
+def test_reads_split_sign_follows_decision():
+    found = readslice.reads(slice_waves(READS), VDD)
+    for read in found:
+        for decision, split in zip(read.decisions, read.splits):
+            assert (split > 0) == bool(decision)
+
+
+def test_reads_unresolved_q_fails():
+    levels = [[VDD * d for d in decisions] for decisions, *_ in READS]
+    levels[1][2] = 0.55 * VDD
+    with pytest.raises(readslice.SliceError, match="unresolved"):
+        readslice.reads(slice_waves(READS, q_levels=levels), VDD)
+
+
+def test_reads_without_sae_fails():
+    with pytest.raises(readslice.SliceError, match="SAE"):
+        readslice.reads(slice_waves(READS, sae=False), VDD)
+
+
+def test_reads_latch_in_reset_fails():
+    with pytest.raises(readslice.SliceError, match="reset"):
+        readslice.reads(slice_waves(READS, latches=False), VDD)
+
+
+def test_reads_missing_column_fails():
+    columns = slice_waves(READS)
+    del columns["vslref"]
+    with pytest.raises(readslice.SliceError, match="vslref"):
+        readslice.reads(columns, VDD)
+
+
+def test_reads_too_short_fails():
+    columns = {name: values[:100] for name, values in slice_waves(READS).items()}
+    with pytest.raises(readslice.SliceError):
+        readslice.reads(columns, VDD)
+
+
+def test_reads_feed_timer_margin_in_both_orders():
+    for late_ns in (6.0, 9.0):
+        found = readslice.reads(slice_waves(READS, late_ns=late_ns), VDD)
+        least = min((read.rise + late_ns) * NS - read.resolved for read in found)
+        assert trim_bench.timer_margin(found) == pytest.approx(least, abs=1e-15)
+        assert trim_bench.timer_margin(found[::-1]) == pytest.approx(least, abs=1e-15)
+    found[1].backstop = found[1].resolved - 0.2 * NS
+    assert trim_bench.timer_margin(found) == pytest.approx(-0.2 * NS, abs=1e-15)
+
+
+def test_timer_margin_needs_every_backstop():
+    with pytest.raises(readslice.SliceError):
+        trim_bench.timer_margin(readslice.reads(slice_waves(READS), VDD))
+
+
+# conditions
+
+def test_conditions_known_answer():
+    log = "Circuit: * read slice run\nphase_vdd_v = 1.080000e+00\nphase_temp_c = -2.000000e+01\n"
+    assert readslice.conditions(log) == {"phase_vdd_v": 1.08, "phase_temp_c": -20.0}
+
+
+@pytest.mark.parametrize("log", ["phase_vdd_v = 1.08\n", "phase_vdd_v = 1.08\nphase_temp_c = -2o\n", ""])
+def test_conditions_missing_or_garbled(log):
+    with pytest.raises(readslice.SliceError):
+        readslice.conditions(log)
+
+
+# trip
+
+TRIP_POINTS = [(8e-6, 0, -0.05), (9e-6, 0, -0.03), (10e-6, 1, 0.01), (11e-6, 1, 0.04)]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling", "shuffled"])
+def test_trip_interpolates_split(order):
+    points = {"rising": TRIP_POINTS, "falling": TRIP_POINTS[::-1],
+              "shuffled": [TRIP_POINTS[i] for i in (2, 0, 3, 1)]}[order]
+    point, side = readslice.trip(points)
+    assert side is None
+    assert point == pytest.approx(9.75e-6, abs=1e-12)
+
+
+def test_trip_midpoint_when_splits_do_not_bracket():
+    point, side = readslice.trip([(9e-6, 0, 0.01), (10e-6, 1, 0.02)])
+    assert (point, side) == (pytest.approx(9.5e-6, abs=1e-12), None)
+
+
+@pytest.mark.parametrize("decisions", [[0, 1, 0, 1], [1, 1, 0, 0], [0, 1, 1, 0]])
+def test_trip_rejects_decisions_that_do_not_change_once(decisions):
+    points = [(current, decision, 0.01 if decision else -0.01)
+              for (current, _, _), decision in zip(TRIP_POINTS, decisions)]
+    with pytest.raises(readslice.SliceError):
+        readslice.trip(points)
+
+
+def test_trip_outside_the_staircase():
+    assert readslice.trip([(c, 0, -0.01) for c, _, _ in TRIP_POINTS]) == (None, "above")
+    assert readslice.trip([(c, 1, 0.01) for c, _, _ in TRIP_POINTS]) == (None, "below")
+
+
+# charge_sources
+
+PWL = re.compile(r"^(\S+) (\S+) (\S+) pwl\((.*)\)$")
+
+
+def pulses(lines):
+    """{gate: (times in s, currents in A)} of the current sources, checking the polarity into the gate."""
+    found = {}
+    for line in lines:
+        if match := PWL.match(line):
+            name, plus, gate = match[1], match[2], match[3]
+            assert name.startswith("iq_") and plus == "0", line
+            words = match[4].split()
+            times = [float(word.rstrip("n")) * NS for word in words[0::2]]
+            assert all(word.endswith("n") for word in words[0::2])
+            assert times == sorted(times)
+            found[gate.removeprefix("xslice.")] = (np.array(times), np.array([float(w) for w in words[1::2]]))
+    return found
+
+
+def integral(times, currents, until):
+    assert np.interp(until, times, currents) == 0, "a pulse runs across the read"
+    keep = times <= until
+    t, i = times[keep], currents[keep]
+    return float(np.sum((t[1:] - t[:-1]) * (i[1:] + i[:-1]) / 2))
+
+
+def test_charge_sources_carry_the_schedule():
+    data = [[0.3e-15 + 0.2e-15 * k * (bit + 1) for k in range(4)] for bit in range(readslice.BITS)]
+    data[2] = [1.6e-15, -0.5e-15, 0.8e-15, 0.8e-15]
+    plan = readslice.schedule(data, 0.43e-15, 0.41e-15)
+    lines = readslice.charge_sources(plan)
+    found = pulses(lines)
+    assert sorted(found) == sorted(readslice.GATES)
+    assert sum(line.startswith("rh_") and line.endswith(" 0 1e15") for line in lines) == len(readslice.GATES)
+    for gate, charges in plan.items():
+        times, currents = found[gate]
+        for k, rise in enumerate(readslice.rises(len(charges))):
+            assert integral(times, currents, rise * NS) == pytest.approx(charges[k], rel=1e-5, abs=1e-22)
+            if k:
+                stepped = integral(times, currents, rise * NS) - integral(times, currents, (rise - 10) * NS)
+                assert stepped == pytest.approx(charges[k] - charges[k - 1], rel=1e-5, abs=1e-22)
+
+
+def test_charge_sources_reject_unequal_lengths():
+    plan = readslice.schedule([[1e-15, 2e-15]] * readslice.BITS, 0.4e-15, 0.4e-15)
+    plan["xd1.fg"] = [1e-15, 2e-15, 3e-15]
+    with pytest.raises(readslice.SliceError):
+        readslice.charge_sources(plan)
+
+
+# offset_bench
+
+def read(rise_index, cells, decisions, splits, reference=10e-6):
+    rise = readslice.rises(rise_index + 1)[-1]
+    return readslice.Read(rise, strobe_of(rise), list(decisions), list(cells), reference, list(splits))
+
+
+def staircase(trips, currents, references, gain=5e3):
+    """Reads whose bit b decides 1 above trips[b], with a split linear in the distance from it."""
+    found = []
+    for k, (current, reference) in enumerate(zip(currents, references)):
+        cells = [current + 0.1e-6 * bit for bit in range(readslice.BITS)]
+        decisions = [int(cell > trip) for cell, trip in zip(cells, trips)]
+        splits = [gain * (cell - trip) for cell, trip in zip(cells, trips)]
+        found.append(read(k, cells, decisions, splits, reference))
+    return found
+
+
+def test_offsets_known_answers():
+    trips = [10.35e-6, 8.62e-6, 11.3e-6, 9.95e-6]
+    references = [10.0e-6, 10.3e-6, 9.9e-6, 10.2e-6, 10.1e-6, 10.1e-6]
+    found = staircase(trips, [7e-6, 8e-6, 9e-6, 10e-6, 11e-6, 12e-6], references)
+    figures = offset_bench.offsets(found)
+    assert figures == pytest.approx({bit: (trip - 10.1e-6) * 1e6 for bit, trip in enumerate(trips)}, abs=1e-6)
+    assert offsets_worst(figures) == 1
+    assert offsets_worst(offset_bench.offsets(found[::-1])) == 1
+
+
+@pytest.mark.parametrize("trips, worst", [
+    ([10.15e-6, 8.6e-6, 11.5e-6, 10.15e-6], 1),
+    ([10.15e-6, 11.5e-6, 8.6e-6, 10.15e-6], 2),
+    ([8.7e-6, 10.15e-6, 10.15e-6, 11.6e-6], 3),
+    ([11.6e-6, 10.15e-6, 10.15e-6, 8.7e-6], 0),
+])
+def test_offsets_worst_bit_in_both_orders(trips, worst):
+    found = staircase(trips, [7e-6, 8e-6, 9e-6, 10e-6, 11e-6, 12e-6], [10.1e-6] * 6)
+    assert offsets_worst(offset_bench.offsets(found)) == worst
+
+
+def offsets_worst(figures):
+    return max(figures, key=lambda bit: abs(figures[bit]))
+
+
+def test_offsets_fail_without_a_trip():
+    found = staircase([13e-6] * 4, [7e-6, 8e-6, 9e-6], [10e-6] * 3)
+    with pytest.raises(readslice.SliceError, match="above"):
+        offset_bench.offsets(found)
+
+
+def balance_waves(balance_slopes, offsets, currents, delay_ns=STROBE_NS - readslice.EDGE_NS / 2, gain=2e4):
+    """Reads whose SN - RSN is gain * (B - cell), with B = offsets[b] + balance_slopes[b] * (time from the edge)."""
+    rise_times = readslice.rises(len(currents))
+    end = rise_times[-1] + readslice.PERIOD_NS
+    time = np.round(np.arange(0.0, end + TIME_STEP_NS / 2, TIME_STEP_NS), 6) * NS
+    columns = {"time": time, "rsn": np.full_like(time, 0.6)}
+    found = []
+    for bit in range(readslice.BITS):
+        columns[f"sn{bit}"] = np.full_like(time, 0.6)
+    for rise, current in zip(rise_times, currents):
+        edge = (rise + readslice.EDGE_NS / 2) * NS
+        inside = (time >= rise * NS) & (time < (rise + readslice.PERIOD_NS) * NS)
+        for bit in range(readslice.BITS):
+            point = offsets[bit] + balance_slopes[bit] * (time[inside] - edge)
+            columns[f"sn{bit}"][inside] = 0.6 + gain * (point - current)
+        found.append(readslice.Read(rise, edge + delay_ns * NS, [0] * 4, [current] * 4, 10e-6, [0.0] * 4))
+    return columns, found
+
+
+SLOPES = [0.1e-6 / NS, 0.4e-6 / NS, -0.3e-6 / NS, 0.2e-6 / NS]
+DELAY = (STROBE_NS - readslice.EDGE_NS / 2) * NS
+CURRENTS = [8e-6, 8.5e-6, 9e-6, 9.5e-6, 10e-6, 10.5e-6, 11e-6, 11.5e-6, 12e-6]
+
+
+def early_shift(slope):
+    return abs(slope) * (1 - offset_bench.EARLY) * DELAY * 1e6
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_trip_shift_known_answer(scale):
+    slopes = [scale * slope for slope in SLOPES]
+    runs = [balance_waves(slopes, [9.8e-6, 10.1e-6, 10.4e-6, 10.0e-6], CURRENTS)]
+    assert offset_bench.trip_shift(runs) == pytest.approx(early_shift(scale * SLOPES[1]), abs=1e-7)
+
+
+def test_trip_shift_worst_bit_in_both_orders():
+    for slopes in (SLOPES, SLOPES[::-1]):
+        columns, found = balance_waves(slopes, [10e-6] * 4, CURRENTS)
+        assert offset_bench.trip_shift([(columns, found)]) == pytest.approx(early_shift(SLOPES[1]), abs=1e-7)
+        assert offset_bench.trip_shift([(columns, found[::-1])]) == pytest.approx(early_shift(SLOPES[1]), abs=1e-7)
+
+
+def test_trip_shift_takes_runs_together():
+    # Every balance point lies between 9.5 uA, the top of one run, and 10 uA, the bottom of the other.
+    offsets = [9.6e-6, 9.4e-6, 10.05e-6, 9.55e-6]
+    low = balance_waves(SLOPES, offsets, CURRENTS[:4])
+    high = balance_waves(SLOPES, offsets, CURRENTS[4:])
+    for runs in ([low, high], [high, low]):
+        assert offset_bench.trip_shift(runs) == pytest.approx(early_shift(SLOPES[1]), abs=1e-7)
+    for runs in ([low], [high]):
+        with pytest.raises(readslice.SliceError):
+            offset_bench.trip_shift(runs)
+
+
+def test_balance_known_points():
+    runs = [balance_waves(SLOPES, [9.8e-6, 10.1e-6, 10.4e-6, 10.0e-6], [8e-6, 9e-6, 10e-6, 11e-6, 12e-6])]
+    assert offset_bench.balance(runs, 1, 1.0) == pytest.approx(10.1e-6 + SLOPES[1] * DELAY, abs=1e-12)
+    assert offset_bench.balance(runs, 2, 0.7) == pytest.approx(10.4e-6 + SLOPES[2] * DELAY * 0.7, abs=1e-12)
+
+
+def test_trip_shift_fails_without_a_crossing():
+    runs = [balance_waves(SLOPES, [13e-6, 10e-6, 10e-6, 10e-6], [8e-6, 9e-6, 10e-6, 11e-6])]
+    with pytest.raises(readslice.SliceError, match="bit 0"):
+        offset_bench.trip_shift(runs)
+
+
+def test_trip_shift_fails_without_nodes():
+    columns, found = balance_waves(SLOPES, [10e-6] * 4, [8e-6, 9e-6, 10e-6, 11e-6, 12e-6])
+    del columns["rsn"]
+    with pytest.raises(readslice.SliceError, match="rsn"):
+        offset_bench.trip_shift([(columns, found)])
+
+
+# trim_bench
+
+def trim_staircase(cell, references, current_at, gain=4e3):
+    """Bit 0's cell at a fixed current against a reference current given by current_at(charge)."""
+    found = []
+    for k, charge in enumerate(references):
+        reference = current_at(charge)
+        split = gain * (cell - reference)
+        found.append(read(k, [cell, 1e-6, 1e-6, 1e-6], [int(split > 0), 0, 0, 0], [split, -1, -1, -1], reference))
+    return found
+
+
+REFERENCES = [0.30e-15, 0.40e-15, 0.50e-15, 0.60e-15, 0.70e-15]
+REFERENCE_PER_C = 20e-6 / 1e-15
+
+
+def linear_reference(charge):
+    return 9.2e-6 + REFERENCE_PER_C * (charge - 0.45e-15)
+
+
+@pytest.mark.parametrize("cell", [10e-6, 9.5e-6, 10.7e-6])
+def test_trim_charge_known_answer(cell):
+    charge, slope = trim_bench.trim_charge(trim_staircase(cell, REFERENCES, linear_reference), REFERENCES)
+    assert slope == pytest.approx(REFERENCE_PER_C, rel=1e-9)
+    flip = 0.45e-15 + (cell - 9.2e-6) / REFERENCE_PER_C
+    assert charge - flip == pytest.approx((trim_bench.TARGET_A - cell) / REFERENCE_PER_C, abs=1e-21)
+    assert charge == pytest.approx(0.49e-15, abs=1e-21)
+
+
+def test_trim_charge_rejects_non_monotonic_decisions():
+    found = trim_staircase(10e-6, REFERENCES, linear_reference)
+    found[3].decisions[0] = 1
+    with pytest.raises(readslice.SliceError):
+        trim_bench.trim_charge(found, REFERENCES)
+
+
+def test_trim_charge_rejects_no_flip():
+    found = trim_staircase(20e-6, REFERENCES, linear_reference)
+    with pytest.raises(readslice.SliceError):
+        trim_bench.trim_charge(found, REFERENCES)
+
+
+def test_trim_charge_rejects_falling_reference():
+    found = trim_staircase(10e-6, REFERENCES, linear_reference)
+    for entry, reference in zip(found, [11e-6, 10.5e-6, 9.9e-6, 9.7e-6, 9.5e-6]):
+        entry.reference = reference
+    with pytest.raises(readslice.SliceError, match="rise"):
+        trim_bench.trim_charge(found, REFERENCES)
+
+
+def edge_reads(expected, cells, references, wrong=()):
+    found = []
+    for k, (wanted, currents, reference) in enumerate(zip(expected, cells, references)):
+        decisions = [bit ^ ((k, b) in wrong) for b, bit in enumerate(wanted)]
+        found.append(read(k, currents, decisions, [0.0] * 4, reference))
+    return found
+
+
+EDGE_CELLS = [[21e-6, 20.5e-6, 0.8e-6, 0.9e-6], [1e-6, 0.7e-6, 19.9e-6, 22e-6],
+              [0.95e-6, 25e-6, 24e-6, 23e-6], [20.2e-6, 0.1e-6, 0.2e-6, 0.3e-6]]
+EDGE_REFERENCES = [10e-6, 10.2e-6, 9.8e-6, 10.1e-6]
+
+
+def test_edge_expected_words_cover_both_edges():
+    for bit in range(readslice.BITS):
+        assert {word[bit] for word in trim_bench.EXPECTED} == {0, 1}
+
+
+def test_edge_check_known_answer():
+    errors, margin = trim_bench.edge_check(edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES),
+                                           trim_bench.EXPECTED)
+    assert errors == 0
+    # least: read 2, bit 0 (programmed, 9.8 - 0.95 uA)
+    assert margin == pytest.approx(8.85, abs=1e-9)
+
+
+@pytest.mark.parametrize("programmed, erased", [(3.0, 3.5), (3.5, 3.0)])
+def test_edge_check_least_margin_in_both_orders(programmed, erased):
+    cells = [row[:] for row in EDGE_CELLS]
+    cells[0][3] = EDGE_REFERENCES[0] - programmed * 1e-6
+    cells[1][2] = EDGE_REFERENCES[1] + erased * 1e-6
+    for order in (slice(None), slice(None, None, -1)):
+        found = edge_reads(trim_bench.EXPECTED[order], cells[order], EDGE_REFERENCES[order])
+        errors, margin = trim_bench.edge_check(found, trim_bench.EXPECTED[order])
+        assert (errors, margin) == (0, pytest.approx(3.0, abs=1e-9))
+
+
+def test_edge_check_counts_wrong_decisions_and_negative_margin():
+    cells = [row[:] for row in EDGE_CELLS]
+    cells[2][0] = 12e-6
+    found = edge_reads(trim_bench.EXPECTED, cells, EDGE_REFERENCES, wrong={(2, 0), (1, 3)})
+    errors, margin = trim_bench.edge_check(found, trim_bench.EXPECTED)
+    assert errors == 2
+    assert margin == pytest.approx(-(12 - 9.8), abs=1e-9)
+
+
+def test_edge_check_catches_any_swap():
+    found = edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES)
+    for first, second in itertools.combinations(range(len(trim_bench.EXPECTED)), 2):
+        swapped = [word[:] for word in trim_bench.EXPECTED]
+        swapped[first], swapped[second] = swapped[second], swapped[first]
+        assert trim_bench.edge_check(found, swapped)[0] > 0, (first, second)
+    for k in range(len(trim_bench.EXPECTED)):
+        inverted = [word[:] for word in trim_bench.EXPECTED]
+        inverted[k] = [1 - bit for bit in inverted[k]]
+        assert trim_bench.edge_check(found, inverted)[0] == readslice.BITS
+
+
+def test_edge_check_rejects_missing_reads():
+    found = edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES)[:3]
+    with pytest.raises(readslice.SliceError):
+        trim_bench.edge_check(found, trim_bench.EXPECTED)

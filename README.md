@@ -9,84 +9,53 @@ main figure of the macro is its read access time.
 ## Block diagram
 
 ```
-            A[5:2]                          CLK   PD
-              |                              |     |
-     +--------v---------+            +-------v-----v------+
-     |   row decoder    |            |   control buffer   |
-     | 2 x 2-to-4 pre-  |<---clki----+  clki clkn pdi pdb |
-     | decoders, 16 row |            +--------------------+
-     | drivers, dummy   |
-     | and reference    |  WL[15:0], CG[15:0], DWL, RWL
-     +--------+---------+-----------------------------+
-              |                                       |
-     +--------v--------------------------------+      |
-     | cell array: 16 x 16 fgcell, reference   |      |
-     | column (RBL), replica column (PBL),     |      |
-     | dummy row on DWL                        |      |
-     +--------+--------------------------------+      |
-              | BL[15:0], RBL, PBL                     |
-     +--------v-------------------------------------v--+
-     | column path: col_predecoder (A[1:0]), colmux4 x 4 |
-     | bl_clamp x 6, clamp_bias, ref_mirror (RSN, VPRE,  |
-     | NB), sense_timer (SAE from the replica), 4 x      |
-     | sense_amp, 4 x output_latch                       |
-     +--------------------------+------------------------+
+            A[5:2]              A[1:0]          CLK   PD
+              |                   |              |     |
+     +--------v---------+   +-----v------+  +----v-----v---------+
+     |   row decoder    |   |   column   |  |   control buffer   |
+     | 2 x 2-to-4 pre-  |   | predecoder |  | clki clkn pdi pdb  |
+     | decoders, 16 row |   +-----+------+  +--------------------+
+     | drivers, dummy   |         | S[3:0], SB[3:0]
+     | and reference    |         |
+     +--------+---------+         |  WL[15:0], CG[15:0], DWL, RWL
+              |                   |
+     +--------v-------------------|----------------------------+
+     | cell array (drawn): 16 x 16 fgcell, reference column    |
+     | (RBL), replica column (PBL), dummy row on DWL, edge     |
+     | cells all round                                         |
+     +--------+-------------------|----------------------------+
+              | BL[15:0], RBL, PBL|
+     +--------v-------------------v----------------------------+
+     | column path: colmux4 x 6, bl_clamp x 6 (diode load,     |
+     | clamp, switched sink), clamp_bias, ref_mirror (NB, NBQ),|
+     | sense_timer (SAE from the replica, backstop from CLK),  |
+     | 4 x sense_amp (current-mode latch), 4 x output_latch    |
+     +--------------------------+------------------------------+
                                 |
                              Q[3:0]
 ```
 
-## Results
-
-Every figure below comes from the schematic netlists (xschem leaf cells, SPICE levels above them, with
-estimated wire loads), because the array is not drawn yet. None comes from an extracted layout or from the
-model, which does not exist yet. Each names the run that made it.
-
-| Row (specification limit) | Figure | Source and run |
-|---|---|---|
-| wakeup_load_typical (0 bit errors) | 0 of 256 at tt | schematic, `signoff run` in CI (wakeup bench) |
-| wakeup_load (0 bit errors, every corner) | 0 at tt; 121 at ss; ff, sf, fs stopped | schematic, `signoff run` (wakeup bench); pending |
-| access_time (8 ns) | 2.58 ns at tt, 1.87 ns at ff; no figure at ss, sf, fs | schematic, `signoff run` (access bench); pending, the array is not extracted |
-| checkerboard (0 bit errors) | 0 of 512 at tt; 8 at ff, 252 at ss, 192 at fs; sf stopped | schematic, `signoff run` (pattern bench); pending |
-| read_disturb (1% of the window) | 2.1e-46 % at ff | schematic, `signoff run` (disturb bench); the array is not extracted |
-| sense_offset (3 uA at 3 sigma) | tt: mean -0.17 uA, sigma 0.67 uA (29 of 30 samples) | schematic read slice, `signoff run` (offset bench); pending |
-| trimmed_window_edges (0 errors) | 0 errors and 3.15 uA least margin at tt, ff, sf; 4 errors at ss and fs | schematic read slice, `signoff run` (trim bench); pending |
-| read_current (400 uA) | 166 uA at tt | schematic, `signoff run` (read_power bench) |
-| powerdown_current (2 uA) | 0.79 uA at ff | schematic, `signoff run` (powerdown bench) |
-| model_agreement (10%) | not built | pending |
-| sequencer rows | not built | pending |
-| window_erased_edge (own row, 20 uA within 2%) | 20.00 uA at tt | schematic, `signoff run` (window bench) |
-| window_programmed_edge (own row, 1 uA within 2%) | 1.000 uA at tt | schematic, `signoff run` (window bench) |
-| sense_trip_timing (own row, 0.5 uA) | 0.35 uA at tt | schematic read slice, `signoff run` (offset bench) |
-
-The last `signoff run` ended SIGNOFF OPEN with the rows above on signoff/pending. The edge currents, their
-margins to the reference cell and V_BL at every corner come from `make corners` (window bench at each
-condition, schematic):
-
-| Condition | Erased uA | Programmed uA | Reference uA | V_BL mV |
-|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 20.00 | 1.000 | 10.00 | 335 |
-| ss, 1.08 V, -20 C | 13.23 | 0.007 | 4.61 | 272 |
-| ff, 1.32 V, 85 C | 25.88 | 6.03 | 15.65 | 412 |
-| sf, 1.08 V, -20 C | 15.13 | 0.189 | 6.05 | 278 |
-| fs, 1.08 V, 85 C | 14.24 | 0.818 | 7.14 | 323 |
-| ss, 1.08 V, 85 C | 10.09 | 0.109 | 4.16 | 311 |
-| ff, 1.08 V, 85 C | 15.91 | 1.50 | 8.48 | 334 |
-| ff, 1.32 V, -20 C | 35.59 | 5.49 | 20.89 | 366 |
-
-Every cell current stays at least 4 uA from the reference cell's at every condition, and V_BL stays inside
-0.15 to 0.45 V. The reads that fail at 1.08 V fail in the sense path, not in the cells (doc/failures.rst).
-
 ## Operation
 
 The macro is clocked by CLK. While PD is low, every control-gate line sits at VDD, and the reference cell,
-its clamp and the reference mirror stay on. While CLK is low, each data sense node is equalised to VPRE,
-a copy of the reference sense level, and a sink of the reference current holds its bitline at the read level.
-The rising edge of CLK fires the selected wordline and the dummy wordline. The sink lets go as the wordline
-rises, so each sense node then moves up for a programmed cell and down for an erased one. The replica cell,
-at the reference charge, discharges its own sense node, and SAE rises once that node has fallen far enough
-for a quarter-size copy to outrun a half-size sink. The latches compare each sense node with RSN, and the
-output latches hold Q until the next SAE. PD parks every sense node at VDD, turns off the reference path and
-the bias, and forces Q low.
+its clamp and its diode-connected pMOS load stay on, so the reference level RSN and its copies are settled
+before any read. Each data line also ends in a diode-connected pMOS load, matched to the reference load,
+so its sense node SN finds its own level and no node is ever switched to a mid-rail level.
+
+While CLK is low, a switched copy of the reference current sinks through each selected data line, so the
+bitline and SN sit exactly at their read level for the reference current. Every unselected bitline is held
+at VSS by its mux, and the replica line is held at a quarter of the reference current by a sink of its
+own. The latches and the timer's trip node are reset to VSS. The rising edge of CLK fires the selected
+wordline and the dummy wordline, the sinks let go as the dummy wordline rises, and each cell takes over
+from its sink. SN then moves down for an erased cell and up for a programmed one.
+
+For each bit, two cascoded pMOS copies, one on SN and one on RSN, feed the two nodes of a latch reset to
+VSS, and a cross-coupled nMOS pair regenerates once the faster node passes threshold. The replica column,
+whose cell holds the reference charge, trips SAE once its doubled copy outruns a copy of the reference
+current, that is at half the reference current. A delay from CLK through an rppd resistor and a MIM
+capacitor forces SAE at about 6 ns as a backstop. The output latch takes the decision and holds Q until the
+next one. PD parks every node of the read path at a rail, turns off the reference path and the bias, and
+forces Q low.
 
 An erased cell (at least 20 uA) reads 1, and a programmed cell (at most 1 uA) reads 0. Bit b of address A is
 the cell in row A[5:2] and column 4b + A[1:0].
@@ -99,59 +68,94 @@ the cell in row A[5:2] and column 4b + A[1:0].
 | A[5:0] | input | A[5:2] row, A[1:0] column; stable from 1 ns before CLK rises to 1 ns after it falls |
 | Q[3:0] | output | read data, held through the next precharge; 25 fF each |
 
+## Results
+
+RESULTS_TABLE
+
+## Cell array layout
+
+The array is drawn by layout/cell_array.tcl in Magic: 380 cells of 2.09 um by 6.48 um, 49.90 um by
+123.24 um in all. Each row's coupling pMOS devices share one n-well strip, which is the row's control-gate
+line. The reference and replica columns sit beside data column 15 behind a 4.70 um gap, because n-wells on
+different nets need 1.8 um between them, and a tie column sits between data columns 7 and 8. Edge cells
+surround the whole array, and the left edge cells share each row's wordline and well, so every wordline
+carries 17 select gates. signoff/cell_array.toml signs the drawn array off with the kit's DRC deck, LVS and
+a row of its own, the bitline capacitance (28.5 fF at tt on the extracted array, at most 30 fF).
+
+The kit's LU.b check flags only an N+ area with no part within 20 um of a substrate tie, so
+scripts/latchup_ties.py measures every part of every N+ area against its nearest tie (worst 9.6 um on the
+array). scripts/wide_spacing.py measures the spacing beside wide lines (worst margin 1.61 um, on Metal2
+beside the wide VSS line). Both run in `make rules`, which CI runs.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the twelve leaf cells as xschem schematics, with the reason for each size beside its device |
 | spice/ | the array (generated by scripts/make_array.py), row decoder, column path, top cell and read slice |
+| layout/ | the Magic Tcl script that draws the cell array |
 | va/ | the Fowler-Nordheim tunnelling element in Verilog-A, compiled by OpenVAF |
 | benches/ | ngspice decks, one per bench, and the committed charges file |
-| scripts/ | netlisting, stimulus and charge generators, and the measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the scripts and the element; tests/cases holds inputs written here |
+| scripts/ | netlisting, stimulus and charge generators, the slice benches, the rule scripts, measurement scripts |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | design review table, design failures, notes on the tunnelling element |
 
 ## Building and signing off
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Python 3 with numpy
-and pytest, and `signoff`, the sign-off command installed on the machine. `signoff` is the project's
-sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
-that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Magic, Python 3 with
+numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the machine.
+`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A last line
+of `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI
+prints.
 
     make          # builds everything and runs the typical wake-up load, printing the words read and the bit errors
-    make test     # unit tests, then the whole sign-off
+    make test     # unit tests, the two rule scripts on the drawn array, then the whole sign-off
 
-`make charges` reruns the window search and rewrites benches/charges.spice. `make corners` prints the edge
-currents, their margins to the reference cell and V_BL at every corner and at the crossings of the
-specification's ranges. `make timing` times one full-macro read cycle on one thread at tt and ss.
+`make charges` reruns the window search and rewrites benches/charges.spice. Outside CI, `make corners`
+prints the edge currents, their margins to the reference cell and V_BL at every corner, `make crossings`
+runs the window and access benches at the crossings of the specification's ranges, and `make timing`
+measures the CPU time of one full-macro read cycle at tt and ss. All three run their benches through
+`signoff sim`. `signoff sim` sets the resistor and capacitor corners only together with the transistor
+corner, so the crossings of passives against transistors run from a configuration of their own
+(tests/cases/crossings.toml), and `signoff sim` reports no CPU time, so `make timing` takes the user time of
+its child processes.
 
 ## Stored charge in the benches
 
 Each floating gate starts at 0 V, is held through a 10^15 ohm bench resistor, and receives its charge from a
-bench current pulse in the first 10 ns while PD is high. The window bench finds the erased edge charge
-(20 uA), the programmed edge charge (1 uA) and the reference charge (10 uA) at tt and 27 C, at the read bias
-of one column, and scripts/window.py writes them to benches/charges.spice. The wake-up image is drawn from
-the named seed `wakeup-image-v1`, and each cell's charge lies up to 0.3 V of floating-gate swing beyond its
-edge (seed `wakeup-spread-v1`). The checkerboard bench puts the edge charges themselves in every cell.
+bench current pulse in the first 10 ns while PD is high. The array is simulated as extracted, where it is
+flat, so the gate of cell xr0c0 is the node xr0c0_fg. The window bench finds the erased edge charge (20 uA),
+the programmed edge charge (1 uA) and the reference charge (10 uA) at tt and 27 C, each cell read through a
+mux leg, a clamp and a diode load as the reference line is, and scripts/window.py writes them to
+benches/charges.spice. The wake-up image is drawn from the named seed `wakeup-image-v1`, and each cell's
+charge lies up to 0.3 V of floating-gate swing beyond its edge (seed `wakeup-spread-v1`). The checkerboard
+bench puts the edge charges themselves in every cell.
 
-Offset and trim run on a read slice: one column of each output bit, the reference and replica columns, the
-whole column path and the drivers of row 0, the dummy row and the reference row. The 15 unselected cells of
-each slice column and the dummy row are each lumped into one kit transistor of the same select width, since
-they only load their line. Both benches step the stored charge of real cells switched by their wordline, and
-take the cell's own current at the strobe, through an ammeter in its source line, as the trip current.
+Offset and trim are command benches (scripts/offset_bench.py and scripts/trim_bench.py) on a read slice:
+one column of each output bit, the reference and replica columns, the whole column path and the drivers of
+row 0, the dummy row and the reference row. The 15 unselected cells of each slice column and the dummy row
+are each lumped into one kit transistor of the same select width. Each bench writes its own decks around
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice once per phase; the mismatch draw is the same in each
+run of a sample, because only parameters change between them.
+
+- The offset bench steps the stored charge of every bit's cell over four reads across the reference
+  charge. The decisions bracket each latch's trip, and the split of the latch nodes just after SAE places
+  it inside the bracket. The offset is that cell current less the reference current.
+- The trim bench steps the reference charge over three reads at 27 C and 1.2 V with bit 0's cell at the
+  nominal reference charge, and moves the reference charge to where bit 0 trips at 10 uA of its own
+  current. It then reads four words at the corner's own supply and temperature, with the replica trimmed
+  with the reference: the erased and programmed edges on every bit, and bit 0 at each edge beside three
+  strongly programmed or erased neighbours. Last, it measures bit 0's trip at 27 C again. Every phase prints
+  the supply and temperature that its run printed.
 
 ## Simulation settings
 
-The decks run KLU with gear integration. The wake-up, access and read-power benches use reltol 1e-3, the
-checkerboard bench 1.5e-3 and the power-down bench 2e-3, each with vntol 1e-4. The disturb, offset and trim
-benches use reltol 1e-4. These settings were chosen because each completed its bench at tt on the
-netlist that is signed off; doc/failures.rst tells how the transients stop with "Timestep too small" and
-why that is still open.
+Every run has chgtol 1e-16 from the configuration, with gear integration and KLU. Every transient runs at
+reltol 1e-3 and vntol 1e-4 with the step capped at 2 ns (10 ns in the quiet part of the power-down bench),
+which kept SAE within 6 ps of a run at reltol 1e-4 and vntol 1e-6 (doc/failures.rst). The window bench and
+the disturb bench run at reltol 1e-4.
 
 ## Cost of the benches
 
-One full-macro read cycle at 50 MHz costs 7.8 s of CPU at tt and 5.2 s at ss on one thread (`make timing`,
-runs of 2 and 6 reads differenced, KLU, reltol 2e-3). A wake-up load of 64 reads takes about 9 minutes and
-the checkerboard bench about 18 minutes at tt. One mismatch sample of the offset bench takes about 30 s and
-one of the trim bench about 45 s on the read slice. The whole CI run, `signoff run` included, took 33 minutes on 8 cores and ended SIGNOFF OPEN.
+COST_SECTION
