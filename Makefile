@@ -55,7 +55,7 @@ timing: build
 	$(PYTHON) scripts/cycle_time.py
 
 # cell array drawn by Magic Tcl
-.PHONY: layout rules
+.PHONY: layout rules plots
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -73,3 +73,7 @@ rules: layout
 
 clean:
 	rm -rf build
+
+# picture of the drawn array for the documents
+plots: layout
+	$(PYTHON) scripts/plot_layout.py

@@ -13,7 +13,9 @@ T {clamp: holds the bitline within 60 mV from
 T {sw: lets the sink go as DWL rises} 1540 70 0 0 0.2 0.2 {}
 T {sink: copy of the NB diode, sinks the
 reference current through the
-selected line in precharge} 140 290 0 0 0.2 0.2 {}
+selected line in precharge; 8 um2
+sets the precharge level within 0.15
+uA at 1 sigma} 140 290 0 0 0.2 0.2 {}
 T {off: parks SN at VDD in power-down} 840 290 0 0 0.2 0.2 {}
 T {enp: inverts DWL for the sink switch} 1540 290 0 0 0.2 0.2 {}
 N 20 70 20 90 {lab=VDD}
@@ -82,8 +84,8 @@ C {lab_pin.sym} 1420 170 2 0 {name=l10 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 1380 120 0 0 {name=l11 sig_type=std_logic lab=sinken}
 C {lab_pin.sym} 1500 120 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=sink
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

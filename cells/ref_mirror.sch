@@ -7,7 +7,7 @@ E {}
 T {copy: copy of the reference load, carries
 the reference current into the NB
 diode} 140 70 0 0 0.2 0.2 {}
-T {diode: NB diode, every sink is a 2u/1u copy
+T {diode: NB diode, every sink is a 4u/2u copy
 of it} 840 70 0 0 0.2 0.2 {}
 T {quarter: quarter copy for the replica sink} 1540 70 0 0 0.2 0.2 {}
 T {qdiode: NBQ diode, same size as the NB diode} 140 290 0 0 0.2 0.2 {}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 20 170 2 0 {name=l2 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=RSN}
 C {lab_pin.sym} 100 120 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=diode
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,8 +82,8 @@ C {lab_pin.sym} 1420 170 2 0 {name=l10 sig_type=std_logic lab=NBQ}
 C {lab_pin.sym} 1380 120 0 0 {name=l11 sig_type=std_logic lab=RSN}
 C {lab_pin.sym} 1500 120 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=qdiode
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

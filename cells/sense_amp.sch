@@ -16,8 +16,10 @@ T {refcas: cascode, keeps the latch swing off
 the shared RSN} 140 290 0 0 0.2 0.2 {}
 T {onex: cross-coupled pair, regenerates once
 the faster node reaches threshold;
-small, since each fF slows the
-decision at ss} 840 290 0 0 0.2 0.2 {}
+0.5 um2 keeps its threshold mismatch
+near 0.2 uA of cell current, since
+0.1 um2 let single samples flip a 1
+uA difference} 840 290 0 0 0.2 0.2 {}
 T {onereset: holds both nodes at VSS until SAE,
 where a pMOS copy is saturated} 140 510 0 0 0.2 0.2 {}
 N 20 70 20 90 {lab=VDD}
@@ -100,8 +102,8 @@ C {lab_pin.sym} 20 390 2 0 {name=l14 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} -20 340 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 340 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=onex
-l=0.26u
-w=0.4u
+l=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -112,8 +114,8 @@ C {lab_pin.sym} 720 390 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 340 0 0 {name=l19 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 800 340 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 340 0 0 {name=zerox
-l=0.26u
-w=0.4u
+l=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

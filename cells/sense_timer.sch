@@ -21,11 +21,13 @@ because a step of 0.26 ns through
 its snap stopped a run} 1540 290 0 0 0.2 0.2 {}
 T {lsw: backstop, charges late through rlate
 while CLK is high} 840 510 0 0 0.2 0.2 {}
-T {rlate: about 47 kohm of rppd, whose small
-temperature coefficient keeps the
-backstop near 6 ns from -20 to 85 C;
+T {rlate: about 42 kohm of rppd, whose small
+temperature coefficient holds the backstop
+between 4.0 ns (ff) and 6.0 ns (ss);
 rhigh made it 40% earlier when hot} 1540 510 0 0 0.2 0.2 {}
-T {clate: about 100 fF} 140 730 0 0 0.2 0.2 {}
+T {clate: about 150 fF, so RC is near 6.3 ns
+and the backstop comes near 6 ns at ss,
+1 ns or more behind the replica's SAE} 140 730 0 0 0.2 0.2 {}
 T {lreset: discharges late at once when CLK
 falls} 840 730 0 0 0.2 0.2 {}
 T {lip: backstop threshold at about half the
@@ -143,8 +145,8 @@ C {lab_pin.sym} 720 170 2 0 {name=l6 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 120 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=sink
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -216,7 +218,7 @@ C {lab_pin.sym} 680 560 0 0 {name=l31 sig_type=std_logic lab=CLKN}
 C {lab_pin.sym} 800 560 2 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1420 560 0 0 {name=rlate
 w=0.5u
-l=90u
+l=80u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -227,8 +229,8 @@ C {lab_pin.sym} 1420 510 2 0 {name=l33 sig_type=std_logic lab=lr}
 C {lab_pin.sym} 1420 610 2 0 {name=l34 sig_type=std_logic lab=late}
 C {sg13g2_pr/cap_cmim.sym} 20 780 0 0 {name=clate
 model=cap_cmim
-w=8u
-l=8u
+w=10u
+l=10u
 m=1
 spiceprefix=X
 }

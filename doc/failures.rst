@@ -80,6 +80,42 @@ The SAE backstop charged a MIM capacitor through an rhigh resistor. rhigh falls 
 so at fs (85 C) the backstop fired only 0.36 ns after the slowest latch had resolved, against about 2 ns at
 ss. The resistor is now rppd, whose coefficient is +170 ppm per kelvin.
 
+Backstop ahead of the replica at the skew corners
+-------------------------------------------------
+
+With about 47 kohm of rppd into 100 fF, the backstop fired 3 to 4 ns after CLK. At sf and fs the replica's
+SAE comes at 3.2 to 3.6 ns, so in the trim bench's mismatch run the backstop came before the replica in
+some samples there, and those reads were timed by a fixed delay instead of by the replica. The project's
+row ``replica_timer_margin`` now takes the least time by which the replica's SAE leads the backstop on the
+edge words, at least 0.5 ns over 30 samples at every corner. A first fix of 80 um of rppd into a 12u x 12u
+capacitor put the backstop at 8.35 ns at ss, behind the access limit, so that a read timed by it would
+miss. A 10u x 10u capacitor puts it between 4.0 ns (ff) and 6.0 ns (ss) in the trim bench's nominal runs,
+and the mismatch run at fs and sf found the replica at least 1.00 ns ahead (fs, sample 9).
+
+Single mismatch samples flipping a near cell
+--------------------------------------------
+
+With a 0.4u/0.26u cross-coupled pair in each latch and 2u/1u sinks on NB, the offset bench's mismatch
+run had single samples in which a cell 1 uA from the trip read on the wrong side. The pair's threshold
+mismatch at 0.1 um2 and the sinks' at 2 um2 each moved the trip by that much referred to cell current.
+The pair is now 1u/0.5u and the NB diode and every sink 4u/2u, each with its reason beside it.
+
+Trip placed outside its decision bracket
+----------------------------------------
+
+The first offset bench placed each trip where the latch split crossed zero over one staircase of cell
+charge in 0.2 fC steps. In some samples that zero lay outside the pair of reads between which the
+decision changed, so the figure did not follow what the latch decided. The search now reads a coarse
+staircase, a wide one when a bit decides alike over it, and then two fine reads a sixth of the bracket
+either side of the split's guess; the trip is taken inside the final decision bracket.
+
+Read slice woken too briefly
+----------------------------
+
+The read slice of the offset and trim benches first woke for 40 ns before its first read, much less than
+the macro's 500 ns wake-up, and at ss the first read of a staircase then started from a reference that
+had not settled. The slice now wakes for 300 ns.
+
 Trip timing unreadable after the strobe
 ---------------------------------------
 
@@ -137,5 +173,31 @@ Accuracy of the step settings
 
 The full-macro benches cap the step at 2 ns. Against a run at reltol 1e-4 and vntol 1e-6, reltol 2e-3
 put SAE up to 360 ps early and reltol 2e-3 with trtol 20 misread the access pattern. reltol 1e-3 with
-vntol 1e-4 or 1e-5 kept SAE within 6 ps over three reads, so every transient runs at reltol 1e-3 and vntol
+vntol 1e-4 or 1e-5 kept SAE within 6 ps over three reads, so every transient ran at reltol 1e-3 and vntol
 1e-4. trap integration was cheaper but put SAE 200 to 500 ps early.
+
+On the current-mode path, measured on the access bench (extracted array) against reltol 1e-4:
+
+========================================  ==========  ==========  ==========  ==================
+Settings (gear, KLU, chgtol 1e-16)        tt (ns)     ss (ns)     fs (ns)     CPU against 1e-3
+========================================  ==========  ==========  ==========  ==================
+reltol 1e-4                               2.946       4.887       3.749       1.9 times
+reltol 1e-3                               2.948       4.885       3.744       1
+reltol 2e-3                               2.945       4.794       3.697       0.75
+reltol 2e-3, trtol 10                     2.753       4.662       3.610       0.68
+reltol 2e-3, trtol 15                     2.511       4.246       3.597       0.56
+trap, reltol 2e-3                         stopped after 2 of 6 reads (cycle bench, tt)
+========================================  ==========  ==========  ==========  ==================
+
+The access bench, whose figure is a time, stays at reltol 1e-3. On the read slice, reltol 2e-3 moved
+the offset at fs from 0.04 to 0.29 uA and the trim repeat from 0.01 to -0.53 uA, so the slice stays at
+1e-3 as well.
+
+The checkerboard and wake-up benches judge bit errors, so they were tried at reltol 2e-3 to save CPU time
+in a whole sign-off run. Three of their ten runs stopped with "Timestep too small", each 2.1 to 2.7 ns into
+a read: the checkerboard at tt (782 ns) and sf (1.58 us) and the wake-up at sf (702 ns), naming the first
+node of the netlist or PD. The tt stop repeats in a rerun that saved every node. Its last accepted steps
+were 0.28 ns long while the timer's trip node rose at 0.74 V/ns through 0.46 V, the threshold of the
+inverter that watches it. The next step would carry that inverter, the go and reset gates, SAE and all
+four latches through their switching at once, and Newton ran away into NaN as in the stop above. At
+reltol 1e-3 the steps there are shorter and every run completed, so both benches stay at reltol 1e-3.

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Offset of each latch on the read slice, from a staircase of cell charge across the trips."""
+"""Offset of each latch on the read slice: its trip current less the reference current of the same sample."""
 
 import sys
 
 import slice as readslice
 import stimulus
 
-STEP_C = 0.1e-15
-STEPS = (-3, -1, 1, 3)
-WIDE_STEPS = (-9, -5, 5, 9)
 EARLY = 0.7
 
 
@@ -31,18 +28,6 @@ def balance(runs, bit, scale):
     return None
 
 
-def offsets(reads):
-    """Each bit's trip current less the mean reference current at the strobe, in uA."""
-    figures = {}
-    reference = sum(read.reference for read in reads) / len(reads)
-    for bit in range(readslice.BITS):
-        point, side = readslice.trip([(read.cells[bit], read.decisions[bit], read.splits[bit]) for read in reads])
-        if point is None:
-            raise readslice.SliceError(f"bit {bit} trips {side} every read")
-        figures[bit] = (point - reference) * 1e6
-    return figures
-
-
 def trip_shift(runs):
     """Largest move of any bit's SN-RSN balance point, in uA, with the strobe 30% earlier.
 
@@ -63,19 +48,8 @@ def main():
     charges = stimulus.read_charges()
     center = charges["q_slice_reference"]
 
-    # One staircase shared by every bit; the latch split interpolates inside the bracket to about 0.1 uA.
-    # A bit that decides alike throughout gets a wider staircase in a second run.
-    steps = [center + STEP_C * k for k in STEPS]
-    found, columns, _ = readslice.run(folder / "staircase", header, netlist,
-                                      readslice.schedule([steps] * readslice.BITS, center, center), vdd)
-    runs = [(columns, found)]
-    if any(len({read.decisions[bit] for read in found}) == 1 for bit in range(readslice.BITS)):
-        wide = [center + STEP_C * k for k in WIDE_STEPS]
-        more, more_columns, _ = readslice.run(folder / "wide", header, netlist,
-                                              readslice.schedule([wide] * readslice.BITS, center, center), vdd)
-        runs.append((more_columns, more))
-        found = found + more
-    figures = offsets(found)
+    trips, reference, runs, _, _ = readslice.search_trips(folder, header, netlist, vdd, center, {})
+    figures = {bit: (point - reference) * 1e6 for bit, point in trips.items()}
     shift = trip_shift(runs)
 
     worst = max(figures, key=lambda bit: abs(figures[bit]))

@@ -13,7 +13,7 @@ BITS = 4
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
 PD_FALL_NS = 20.0
-WAKE_NS = 40.0
+WAKE_NS = 300.0
 CHARGE_NS = 10.0
 STEP_NS = 3.0
 MAX_STEP_NS = 2
@@ -288,3 +288,88 @@ def trip(points):
     if split_low < 0 <= split_high and split_high != split_low:
         return low + (high - low) * -split_low / (split_high - split_low), None
     return (low + high) / 2, None
+
+
+# Trip search
+
+STEP_C = 0.1e-15
+COARSE_STEPS = (-3, -1, 1, 3)
+WIDE_STEPS = (-9, -5, 5, 9)
+
+
+def bracket(points):
+    """Tightest decision bracket of one bit from [(charge, cell current, decision, split)], and the split's guess.
+
+    Returns (low charge, high charge, guess charge), the guess being where the split crosses zero between the two.
+    """
+    ordered = sorted(points, key=lambda point: point[1])
+    decisions = [point[2] for point in ordered]
+    if decisions != sorted(decisions):
+        raise SliceError(f"the decisions {decisions} do not change once with the cell current")
+    if decisions[0] == decisions[-1]:
+        return None
+    upper = decisions.index(1)
+    (low, _, _, split_low), (high, _, _, split_high) = ordered[upper - 1], ordered[upper]
+    guess = low + (high - low) * -split_low / (split_high - split_low) if split_low < 0 <= split_high else (low + high) / 2
+    return low, high, guess
+
+
+def search_trips(folder, header, netlist, vdd, center, others, bits=range(BITS), temp=None, run_vdd=None):
+    """Trip current of each bit in bits, from a shared coarse staircase of cell charge and a fine one for each bit.
+
+    The coarse staircase brackets each trip within 0.2 fC; the fine reads sit a sixth of that either side of the split's
+    guess, so the final bracket is a few tenths of a microamp wide. others maps every bit not searched to its fixed
+    charge; reference and replica sit at center. Returns ({bit: trip}, mean reference current, runs), runs pairing
+    the waves of each run with its reads, {bit: [(charge, cell current, decision, split)]}, and the supply and
+    temperature that each run printed.
+    """
+    bits = list(bits)
+    points = {bit: [] for bit in bits}
+    runs, printed = [], []
+
+    def staircase(name, charges_of):
+        count = len(next(iter(charges_of.values())))
+        data = [charges_of.get(bit, [others.get(bit, center)] * count) for bit in range(BITS)]
+        found, columns, conditions_of_run = run(Path(folder) / name, header, netlist, schedule(data, center, center), vdd,
+                                                temp, run_vdd)
+        runs.append((columns, found))
+        printed.append(conditions_of_run)
+        for bit in bits:
+            for read, charge in zip(found, data[bit]):
+                points[bit].append((charge, read.cells[bit], read.decisions[bit], read.splits[bit]))
+        return found
+
+    coarse = [center + STEP_C * k for k in COARSE_STEPS]
+    staircase("coarse", {bit: coarse for bit in bits})
+    if any(bracket(points[bit]) is None for bit in bits):
+        wide = [center + STEP_C * k for k in WIDE_STEPS]
+        staircase("wide", {bit: wide for bit in bits})
+    fine = {}
+    for bit in bits:
+        found = bracket(points[bit])
+        if found is None:
+            raise SliceError(f"bit {bit} decides alike from {WIDE_STEPS[0] * STEP_C * 1e15:g} to "
+                             f"{WIDE_STEPS[-1] * STEP_C * 1e15:g} fC about the reference charge")
+        low, high, guess = found
+        fine[bit] = [guess - (high - low) / 6, guess + (high - low) / 6]
+    last = staircase("fine", fine)
+
+    trips = {}
+    for bit in bits:
+        point, side = trip([(cell, decision, split) for _, cell, decision, split in points[bit]])
+        if point is None:
+            raise SliceError(f"bit {bit} trips {side} every read")
+        trips[bit] = point
+    return trips, sum(read.reference for read in last) / len(last), runs, points, printed
+
+
+def slope(points):
+    """Cell current per stored charge (A/C), by least squares over [(charge, cell current, ...)]."""
+    charges = np.array([point[0] for point in points])
+    currents = np.array([point[1] for point in points])
+    if len(points) < 2 or np.ptp(charges) <= 0:
+        raise SliceError("a slope needs two reads at different charges")
+    fitted = np.polyfit(charges, currents, 1)[0]
+    if fitted <= 0:
+        raise SliceError("the cell current does not rise with its charge")
+    return float(fitted)

@@ -9,9 +9,7 @@ import stimulus
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TARGET_A = 10e-6
-TRIM_STEP_C = 0.15e-15
-TRIM_READS = 3
-REPEAT_STEP_C = 0.05e-15
+REPEAT_STEP_C = 0.1e-15
 STRONG_V = 0.3
 EXPECTED = [[1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 1, 1], [1, 0, 0, 0]]
 
@@ -24,26 +22,15 @@ def phase(name, printed, vdd, temp):
         raise readslice.SliceError(f"the {name} phase ran at {printed}, not at {vdd} V and {temp} C")
 
 
-def trim_charge(found, references):
-    """Reference charge at which bit 0 trips at TARGET_A of its own current, from a staircase of reference charges.
+def trim_charge(nominal, trip, slope):
+    """Reference charge at which bit 0 trips at TARGET_A of its own current.
 
-    Bit 0 reads 1 while its cell outruns the reference and 0 once the reference has grown past it. Where the decision
-    changes, the latch split places the flip between two steps; the reference slope then moves the flip from the cell
-    current measured there to the target.
+    With the reference at the nominal charge, bit 0 trips at a cell current of trip. The trip follows the reference
+    current, which rises with its charge at the slope that bit 0's own cell shows (the same device at the same bias).
     """
-    decisions = [read.decisions[0] for read in found]
-    if decisions != sorted(decisions, reverse=True) or decisions[0] == decisions[-1]:
-        raise readslice.SliceError(f"bit 0 reads {decisions} over the reference staircase, not ones then zeros")
-    j = decisions.index(0) - 1
-    first, second = found[j], found[j + 1]
-    split_a, split_b = first.splits[0], second.splits[0]
-    fraction = split_a / (split_a - split_b) if split_a >= 0 > split_b else 0.5
-    flip = references[j] + fraction * (references[j + 1] - references[j])
-    cell = first.cells[0] + fraction * (second.cells[0] - first.cells[0])
-    slope = (second.reference - first.reference) / (references[j + 1] - references[j])
     if slope <= 0:
-        raise readslice.SliceError("the reference current does not rise with its charge")
-    return flip + (TARGET_A - cell) / slope, slope
+        raise readslice.SliceError("the cell current does not rise with its charge")
+    return nominal + (TARGET_A - trip) / slope
 
 
 def edge_check(found, expected):
@@ -59,10 +46,15 @@ def edge_check(found, expected):
 
 
 def timer_margin(found):
-    """Least time from the slowest latch resolving to the backstop, over the reads; the replica must win by this much."""
+    """Least time by which the replica's SAE leads the backstop over the reads, so the replica times every read."""
     if any(read.backstop is None for read in found):
         raise readslice.SliceError("the backstop never fired within a sense phase, so its margin is unknown")
-    return min(read.backstop - read.resolved for read in found)
+    return min(read.backstop - read.strobe for read in found)
+
+
+def slowest_decision(found):
+    """Latest time, after CLK rose, at which a latch resolved."""
+    return max(read.resolved - read.rise * 1e-9 for read in found)
 
 
 def main():
@@ -71,14 +63,14 @@ def main():
     erased, programmed, nominal = charges["q_slice_erased"], charges["q_slice_programmed"], charges["q_slice_reference"]
     strong = STRONG_V * charges["q_slice_per_volt"]
 
-    # trim: bit 0's cell at the nominal reference charge, a staircase of reference charges
-    references = [nominal + TRIM_STEP_C * (k - (TRIM_READS - 1) / 2) for k in range(TRIM_READS)]
-    data = [[nominal] * TRIM_READS] + [[programmed] * TRIM_READS] * 3
-    plan = readslice.schedule(data, nominal, nominal)
-    plan["xref.fg"] = references
-    staircase, _, printed = readslice.run(folder / "trim", header, netlist, plan, vdd, TRIM_TEMP, TRIM_VDD)
-    phase("trim", printed, TRIM_VDD, TRIM_TEMP)
-    trimmed, slope = trim_charge(staircase, references)
+    # trim: bit 0's trip found with the reference at its nominal charge, then the reference moved to 10 uA
+    others = {bit: programmed for bit in range(1, readslice.BITS)}
+    trips, _, _, points, printed = readslice.search_trips(folder / "trim", header, netlist, vdd, nominal, others, [0],
+                                                          TRIM_TEMP, TRIM_VDD)
+    for conditions in printed:
+        phase("trim", conditions, TRIM_VDD, TRIM_TEMP)
+    rise = readslice.slope(points[0])
+    trimmed = trim_charge(nominal, trips[0], rise)
     print(f"trim_q_fc = {trimmed * 1e15:.5f}")
 
     # both edges on every bit at the corner, the replica trimmed with the reference
@@ -94,19 +86,19 @@ def main():
     errors, margin = edge_check(found, EXPECTED)
     print(f"margin_ua = {margin:.4f}")
     print(f"timer_margin_ns = {timer_margin(found) * 1e9:.4f}")
+    print(f"decision_ns = {slowest_decision(found) * 1e9:.4f}")
     print(f"edge_errors = {errors}")
 
-    # the trim point again at the end, from bit 0's cell stepped around the target
-    cell = sum(read.cells[0] for read in staircase) / len(staircase)
-    cell_charge = nominal + (TARGET_A - cell) / slope
-    steps = [cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]
-    data = [steps] + [[programmed] * 2] * 3
+    # the trim point again at the end, bit 0's cell stepped either side of 10 uA
+    nearest = min(points[0], key=lambda point: abs(point[1] - TARGET_A))
+    cell_charge = nearest[0] + (TARGET_A - nearest[1]) / rise
+    data = [[cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]] + [[programmed] * 2] * 3
     found, _, printed = readslice.run(folder / "repeat", header, netlist, readslice.schedule(data, trimmed, trimmed),
                                       vdd, TRIM_TEMP, TRIM_VDD)
     phase("repeat", printed, TRIM_VDD, TRIM_TEMP)
     point, side = readslice.trip([(read.cells[0], read.decisions[0], read.splits[0]) for read in found])
     if point is None:
-        raise readslice.SliceError(f"after trim, bit 0 trips {side} both repeat reads")
+        raise readslice.SliceError(f"after trim, bit 0 trips {side} both repeat reads, 2 uA either side of the target")
     print(f"trim_repeat_ua = {(point - TARGET_A) * 1e6:.4f}")
 
 

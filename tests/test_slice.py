@@ -196,11 +196,19 @@ def test_reads_too_short_fails():
 def test_reads_feed_timer_margin_in_both_orders():
     for late_ns in (6.0, 9.0):
         found = readslice.reads(slice_waves(READS, late_ns=late_ns), VDD)
-        least = min((read.rise + late_ns) * NS - read.resolved for read in found)
+        least = min((read.rise + late_ns) * NS - read.strobe for read in found)
         assert trim_bench.timer_margin(found) == pytest.approx(least, abs=1e-15)
         assert trim_bench.timer_margin(found[::-1]) == pytest.approx(least, abs=1e-15)
-    found[1].backstop = found[1].resolved - 0.2 * NS
+    found[1].backstop = found[1].strobe - 0.2 * NS
     assert trim_bench.timer_margin(found) == pytest.approx(-0.2 * NS, abs=1e-15)
+
+
+def test_slowest_decision_in_both_orders():
+    found = readslice.reads(slice_waves(READS, late_ns=6.0), VDD)
+    found[0].resolved = found[0].rise * NS + 3.1 * NS
+    found[1].resolved = found[1].rise * NS + 4.2 * NS
+    assert trim_bench.slowest_decision(found) == pytest.approx(4.2 * NS, abs=1e-15)
+    assert trim_bench.slowest_decision(found[::-1]) == pytest.approx(4.2 * NS, abs=1e-15)
 
 
 def test_timer_margin_needs_every_backstop():
@@ -322,35 +330,55 @@ def staircase(trips, currents, references, gain=5e3):
     return found
 
 
-def test_offsets_known_answers():
-    trips = [10.35e-6, 8.62e-6, 11.3e-6, 9.95e-6]
-    references = [10.0e-6, 10.3e-6, 9.9e-6, 10.2e-6, 10.1e-6, 10.1e-6]
-    found = staircase(trips, [7e-6, 8e-6, 9e-6, 10e-6, 11e-6, 12e-6], references)
-    figures = offset_bench.offsets(found)
-    assert figures == pytest.approx({bit: (trip - 10.1e-6) * 1e6 for bit, trip in enumerate(trips)}, abs=1e-6)
-    assert offsets_worst(figures) == 1
-    assert offsets_worst(offset_bench.offsets(found[::-1])) == 1
+def bracket_points(trip, charges, per_charge=20e-6 / 1e-15, center=0.43e-15, gain=5e3):
+    """(charge, cell current, decision, split) of one bit whose cell rises linearly with its charge."""
+    points = []
+    for charge in charges:
+        cell = 10e-6 + per_charge * (charge - center)
+        points.append((charge, cell, int(cell > trip), gain * (cell - trip)))
+    return points
 
 
-@pytest.mark.parametrize("trips, worst", [
-    ([10.15e-6, 8.6e-6, 11.5e-6, 10.15e-6], 1),
-    ([10.15e-6, 11.5e-6, 8.6e-6, 10.15e-6], 2),
-    ([8.7e-6, 10.15e-6, 10.15e-6, 11.6e-6], 3),
-    ([11.6e-6, 10.15e-6, 10.15e-6, 8.7e-6], 0),
-])
-def test_offsets_worst_bit_in_both_orders(trips, worst):
-    found = staircase(trips, [7e-6, 8e-6, 9e-6, 10e-6, 11e-6, 12e-6], [10.1e-6] * 6)
-    assert offsets_worst(offset_bench.offsets(found)) == worst
+COARSE = [0.13e-15, 0.33e-15, 0.53e-15, 0.73e-15]
 
 
-def offsets_worst(figures):
-    return max(figures, key=lambda bit: abs(figures[bit]))
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_known_answer_in_both_orders(order):
+    low, high, guess = readslice.bracket(bracket_points(10.9e-6, COARSE)[::order])
+    assert low == pytest.approx(0.33e-15, abs=1e-22) and high == pytest.approx(0.53e-15, abs=1e-22)
+    assert guess == pytest.approx(0.43e-15 + 0.9e-6 / (20e-6 / 1e-15), abs=1e-21)
 
 
-def test_offsets_fail_without_a_trip():
-    found = staircase([13e-6] * 4, [7e-6, 8e-6, 9e-6], [10e-6] * 3)
-    with pytest.raises(readslice.SliceError, match="above"):
-        offset_bench.offsets(found)
+def test_bracket_midpoint_when_splits_disagree():
+    points = bracket_points(10.9e-6, COARSE)
+    points = [(charge, cell, decision, -split) for charge, cell, decision, split in points]
+    low, high, guess = readslice.bracket(points)
+    assert guess == pytest.approx((low + high) / 2, abs=1e-22)
+
+
+def test_bracket_none_when_every_read_decides_alike():
+    assert readslice.bracket(bracket_points(30e-6, COARSE)) is None
+    assert readslice.bracket(bracket_points(-30e-6, COARSE)) is None
+
+
+def test_bracket_rejects_decisions_that_do_not_change_once():
+    points = bracket_points(10.9e-6, COARSE)
+    points[0] = (points[0][0], points[0][1], 1, points[0][3])
+    with pytest.raises(readslice.SliceError):
+        readslice.bracket(points)
+
+
+def test_slope_known_answer_and_order():
+    points = bracket_points(10e-6, COARSE, per_charge=17e-6 / 1e-15)
+    assert readslice.slope(points) == pytest.approx(17e-6 / 1e-15, rel=1e-9)
+    assert readslice.slope(points[::-1]) == pytest.approx(17e-6 / 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.4e-15, 9e-6, 0, 0.0)], [(0.4e-15, 9e-6, 0, 0.0), (0.4e-15, 9e-6, 0, 0.0)],
+                                    [(0.4e-15, 11e-6, 0, 0.0), (0.5e-15, 9e-6, 0, 0.0)]])
+def test_slope_needs_two_rising_reads(points):
+    with pytest.raises(readslice.SliceError):
+        readslice.slope(points)
 
 
 def balance_waves(balance_slopes, offsets, currents, delay_ns=STROBE_NS - readslice.EDGE_NS / 2, gain=2e4):
@@ -428,52 +456,22 @@ def test_trip_shift_fails_without_nodes():
 
 # trim_bench
 
-def trim_staircase(cell, references, current_at, gain=4e3):
-    """Bit 0's cell at a fixed current against a reference current given by current_at(charge)."""
-    found = []
-    for k, charge in enumerate(references):
-        reference = current_at(charge)
-        split = gain * (cell - reference)
-        found.append(read(k, [cell, 1e-6, 1e-6, 1e-6], [int(split > 0), 0, 0, 0], [split, -1, -1, -1], reference))
-    return found
+@pytest.mark.parametrize("trip", [10e-6, 9.2e-6, 10.7e-6])
+def test_trim_charge_known_answer(trip):
+    per_charge = 20e-6 / 1e-15
+    charge = trim_bench.trim_charge(0.43e-15, trip, per_charge)
+    assert charge == pytest.approx(0.43e-15 + (trim_bench.TARGET_A - trip) / per_charge, abs=1e-22)
+    assert (charge > 0.43e-15) == (trip < trim_bench.TARGET_A)
 
 
-REFERENCES = [0.30e-15, 0.40e-15, 0.50e-15, 0.60e-15, 0.70e-15]
-REFERENCE_PER_C = 20e-6 / 1e-15
+def test_trim_charge_doubled_slope_halves_the_move():
+    move = trim_bench.trim_charge(0.0, 9e-6, 20e-6 / 1e-15)
+    assert trim_bench.trim_charge(0.0, 9e-6, 40e-6 / 1e-15) == pytest.approx(move / 2, abs=1e-22)
 
 
-def linear_reference(charge):
-    return 9.2e-6 + REFERENCE_PER_C * (charge - 0.45e-15)
-
-
-@pytest.mark.parametrize("cell", [10e-6, 9.5e-6, 10.7e-6])
-def test_trim_charge_known_answer(cell):
-    charge, slope = trim_bench.trim_charge(trim_staircase(cell, REFERENCES, linear_reference), REFERENCES)
-    assert slope == pytest.approx(REFERENCE_PER_C, rel=1e-9)
-    flip = 0.45e-15 + (cell - 9.2e-6) / REFERENCE_PER_C
-    assert charge - flip == pytest.approx((trim_bench.TARGET_A - cell) / REFERENCE_PER_C, abs=1e-21)
-    assert charge == pytest.approx(0.49e-15, abs=1e-21)
-
-
-def test_trim_charge_rejects_non_monotonic_decisions():
-    found = trim_staircase(10e-6, REFERENCES, linear_reference)
-    found[3].decisions[0] = 1
-    with pytest.raises(readslice.SliceError):
-        trim_bench.trim_charge(found, REFERENCES)
-
-
-def test_trim_charge_rejects_no_flip():
-    found = trim_staircase(20e-6, REFERENCES, linear_reference)
-    with pytest.raises(readslice.SliceError):
-        trim_bench.trim_charge(found, REFERENCES)
-
-
-def test_trim_charge_rejects_falling_reference():
-    found = trim_staircase(10e-6, REFERENCES, linear_reference)
-    for entry, reference in zip(found, [11e-6, 10.5e-6, 9.9e-6, 9.7e-6, 9.5e-6]):
-        entry.reference = reference
+def test_trim_charge_rejects_a_falling_cell():
     with pytest.raises(readslice.SliceError, match="rise"):
-        trim_bench.trim_charge(found, REFERENCES)
+        trim_bench.trim_charge(0.43e-15, 9e-6, -20e-6 / 1e-15)
 
 
 def edge_reads(expected, cells, references, wrong=()):

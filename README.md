@@ -53,9 +53,9 @@ For each bit, two cascoded pMOS copies, one on SN and one on RSN, feed the two n
 VSS, and a cross-coupled nMOS pair regenerates once the faster node passes threshold. The replica column,
 whose cell holds the reference charge, trips SAE once its doubled copy outruns a copy of the reference
 current, that is at half the reference current. A delay from CLK through an rppd resistor and a MIM
-capacitor forces SAE at about 6 ns as a backstop. The output latch takes the decision and holds Q until the
-next one. PD parks every node of the read path at a rail, turns off the reference path and the bias, and
-forces Q low.
+capacitor forces SAE as a backstop, 4.0 ns after CLK at ff and 6.0 ns at ss (trim bench, schematic). The
+output latch takes the decision and holds Q until the next one. PD parks every node of the read path at a
+rail, turns off the reference path and the bias, and forces Q low.
 
 An erased cell (at least 20 uA) reads 1, and a programmed cell (at most 1 uA) reads 0. Bit b of address A is
 the cell in row A[5:2] and column 4b + A[1:0].
@@ -121,6 +121,21 @@ corner, so the crossings of passives against transistors run from a configuratio
 (tests/cases/crossings.toml), and `signoff sim` reports no CPU time, so `make timing` takes the user time of
 its child processes.
 
+## Crossings of the ranges
+
+`make crossings` was run once, outside CI, on the design as committed (schematic periphery, extracted
+array). Every case passed; the window cases are judged against 4 uA of margin either side of the
+reference cell and a bitline between 150 and 450 mV, the access cases against 8 ns.
+
+| Case | Condition | Window: erased, programmed, reference (uA) | V_BL reference, erased (mV) | Access (ns) |
+|---|---|---|---|---|
+| ss_cold | ss, 1.08 V, -20 C | 13.33, 0.056, 4.99 | 268, 204 | 4.882 |
+| fs_hot_low | fs, 1.08 V, 85 C | 14.29, 0.830, 7.34 | 325, 267 | 3.748 |
+| ff_hot_low | ff, 1.08 V, 85 C | 16.08, 1.489, 8.61 | 340, 284 | 3.218 |
+| ff_cold_high | ff, 1.32 V, -20 C | 35.28, 4.757, 20.14 | 375, 318 | 1.816 |
+| ss_bcs_passives | ss, bcs passives, 1.08 V, -20 C | 13.47, 0.040, 5.01 | 274, 209 | 4.874 |
+| ff_wcs_passives | ff, wcs passives, 1.32 V, 85 C | 25.43, 5.546, 15.02 | 416, 360 | 2.275 |
+
 ## Stored charge in the benches
 
 Each floating gate starts at 0 V, is held through a 10^15 ohm bench resistor, and receives its charge from a
@@ -139,22 +154,29 @@ are each lumped into one kit transistor of the same select width. Each bench wri
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice once per phase; the mismatch draw is the same in each
 run of a sample, because only parameters change between them.
 
-- The offset bench steps the stored charge of every bit's cell over four reads across the reference
-  charge. The decisions bracket each latch's trip, and the split of the latch nodes just after SAE places
-  it inside the bracket. The offset is that cell current less the reference current.
-- The trim bench steps the reference charge over three reads at 27 C and 1.2 V with bit 0's cell at the
-  nominal reference charge, and moves the reference charge to where bit 0 trips at 10 uA of its own
-  current. It then reads four words at the corner's own supply and temperature, with the replica trimmed
-  with the reference: the erased and programmed edges on every bit, and bit 0 at each edge beside three
-  strongly programmed or erased neighbours. Last, it measures bit 0's trip at 27 C again. Every phase prints
-  the supply and temperature that its run printed.
+- The offset bench steps the stored charge of every bit's cell over four reads, 0.1 and 0.3 fC either side
+  of the reference charge, and over four more at 0.5 and 0.9 fC when a bit decides alike over the first
+  four. The decisions bracket each latch's trip; two fine reads a sixth of the bracket either side of the
+  guess from the latch split narrow it, and the split of the latch nodes just after SAE places the trip
+  inside the last bracket. The offset is that cell current less the reference current. The bench also
+  prints the largest move of any latch's SN-RSN balance point with the strobe 30% earlier.
+- The trim bench finds bit 0's trip in the same way at 27 C and 1.2 V, with the reference at its nominal
+  charge, and moves the reference charge to where bit 0 trips at 10 uA of its own current, by the slope of
+  bit 0's current over its charge. It then reads four words at the corner's own supply and temperature,
+  with the replica trimmed with the reference: the erased and programmed edges on every bit, and bit 0 at
+  each edge beside three strongly programmed or erased neighbours. It prints the least margin of any edge
+  cell to the reference current, the least time by which the replica's SAE leads the backstop, and the
+  slowest latch decision. Last, it measures bit 0's trip at 27 C again. Every phase prints the supply and
+  temperature that its run printed.
 
 ## Simulation settings
 
-Every run has chgtol 1e-16 from the configuration, with gear integration and KLU. Every transient runs at
-reltol 1e-3 and vntol 1e-4 with the step capped at 2 ns (10 ns in the quiet part of the power-down bench),
-which kept SAE within 6 ps of a run at reltol 1e-4 and vntol 1e-6 (doc/failures.rst). The window bench and
-the disturb bench run at reltol 1e-4.
+Every run has chgtol 1e-16 from the configuration, with gear integration and KLU, and the step capped at
+2 ns (10 ns in the quiet part of the power-down bench). Every transient runs at reltol 1e-3 and vntol 1e-4,
+which kept the access time within 3 ps of a run at reltol 1e-4 at tt and ss (access bench, extracted
+array). reltol 2e-3 would save about a quarter of the CPU time, but it moved the access time at ss by 1.9%
+and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up runs stopped with it
+(doc/failures.rst). The window bench and the disturb bench run at reltol 1e-4.
 
 ## Cost of the benches
 
