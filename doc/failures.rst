@@ -201,3 +201,12 @@ were 0.28 ns long while the timer's trip node rose at 0.74 V/ns through 0.46 V, 
 inverter that watches it. The next step would carry that inverter, the go and reset gates, SAE and all
 four latches through their switching at once, and Newton ran away into NaN as in the stop above. At
 reltol 1e-3 the steps there are shorter and every run completed, so both benches stay at reltol 1e-3.
+
+CI's CPU figure lost to a reserved word
+---------------------------------------
+
+The first complete CI run signed everything off as expected, then stopped at its last step: the awk
+program that prints the CPU time named a variable ``system``, a built-in function in mawk, so the script
+exited with an error and the figure was lost. The same step ran ``times`` on the left of a pipe, where a
+subshell counts none of the script's children and prints zeros. ``times`` now writes a file in the script's
+own shell, awk reads it with plain variable names, and the step fails when it finds no figure.

@@ -70,7 +70,37 @@ the cell in row A[5:2] and column 4b + A[1:0].
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run of the design as committed here (`.ci/run` on a clean clone, which
+runs `signoff run signoff/agofloat.toml` and `signoff run signoff/cell_array.toml`; SIGNOFF OPEN for the
+macro, with only the pending rows open, and SIGNOFF PASS for the array). "Extracted array" means the
+periphery as schematic and the cell array as extracted from the drawn layout (capacitance only); "schematic"
+means the read slice, whose cells are all schematic.
+
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| access_time (ns) | at most 8 | 2.947 | 4.882 | 2.264 | 4.023 | 3.748 | access bench, extracted array |
+| access_time_slow, stretch (ns) | at most 5 at ss | | 4.882 | | | | access bench, extracted array |
+| checkerboard (bit errors of 512) | 0 | 0 | 0 | 0 | 0 | 0 | pattern bench, extracted array |
+| wakeup_load (bit errors of 256) | 0 | 0 | 0 | 0 | 0 | 0 | wake-up bench, extracted array |
+| access_words (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | access bench, extracted array |
+| read_disturb (% of window) | at most 1 at ff | | | 1.6e-46 | | | disturb bench, extracted array |
+| read_current (uA) | at most 400 at tt | 280.8 | | | | | read-power bench, extracted array |
+| powerdown_current (uA) | at most 2 at ff | | | 0.748 | | | power-down bench, extracted array |
+| powerdown_parking (mV) | at most 10 at ff | | | 0.075 | | | power-down bench, extracted array |
+| sense_offset, mean -/+ 3 sigma of 30 (uA) | within -3 and 3 | -2.06, 2.18 | -1.50, 1.34 | -1.20, 2.54 | -1.78, 1.63 | -1.53, 1.53 | offset bench, schematic |
+| trimmed_window_edges (errors over 30 samples) | 0 | 0 | 0 | 0 | 0 | 0 | trim bench, schematic |
+| least edge margin after trim over 30 samples (uA) | no row | 7.85 | 4.31 | 4.71 | 6.18 | 4.52 | trim bench, schematic |
+| replica_timer_margin, least of 30 (ns) | at least 0.5 | 2.05 | 1.95 | 1.68 | 1.12 | 1.00 | trim bench, schematic |
+| slowest latch decision over 30 samples (ns) | no row | 3.12 | 4.24 | 2.63 | 4.04 | 4.44 | trim bench, schematic |
+| sense_trip_timing (uA) | at most 0.5 at tt | 0.119 | | | | | offset bench, schematic |
+| window_erased_edge, window_programmed_edge (uA) | 20 and 1 within 2% | 20.000, 1.000 | | | | | window bench, extracted array |
+| window_slice_erased_edge, window_slice_programmed_edge (uA) | 20 and 1 within 2% | 20.000, 1.000 | | | | | window bench, schematic cell |
+| bitline_capacitance of cell_array (fF) | at most 30 | 28.5 | 28.9 | 28.1 | | | cell_array bench, extracted array |
+
+The plan's target for the trimmed margin is 2 uA beyond the residual offset; the least margin, 4.31 uA at
+ss, is 2.8 uA beyond the 3-sigma offset there (1.50 uA). The two planted faults are caught: the output latch
+with its inputs swapped fails access_words, and the replica bitline without its vias fails the array's LVS.
+model_agreement and the five sequencer rows are not built yet and stand on the pending list.
 
 ## Cell array layout
 
@@ -180,4 +210,25 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 
 ## Cost of the benches
 
-COST_SECTION
+The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
+was @CI_CPU@ CPU-minutes (@CI_WALL@ minutes of wall time on 8 cores), against a budget of 240 CPU-minutes.
+The budget is missed, and the item stands on the pending list (ci_cpu_budget). What the time goes to, each
+figure measured on one thread:
+
+| Part | CPU time | Measured by |
+|---|---|---|
+| one full-macro read cycle, tt | 15.8 s | `make timing`: cycle bench, 6 reads less 2 reads, extracted array |
+| one full-macro read cycle, ss | 16.4 s | `make timing`, as above |
+| checkerboard bench, 128 reads and a 500 ns wake-up | about 35 min a corner | from the read cycle |
+| wake-up bench, 64 reads | about 17 min a corner | from the read cycle |
+| access bench, 5 reads | 80 s a corner | `signoff sim ... access`, five corners |
+| offset bench, one sample | 12.7 s a corner | `signoff sim ... offset --samples 0`, five corners |
+| trim bench, one sample | 23 s a corner | `signoff sim ... trim --samples 0`, five corners |
+| `make crossings`, 12 runs | 10.1 min | user time of the make |
+
+The checkerboard and wake-up benches at five corners thus take about 255 CPU-minutes, more than the whole
+budget, and the 300 offset and trim runs about 90. Where a read's time goes was read from ngspice's own
+counts on the cycle bench: about 80% is the evaluation of the devices (the extracted array alone holds 1140
+high-voltage PSP transistors), and each read takes about 340 accepted steps, most of them within a
+nanosecond of a clock edge. reltol 2e-3 cut a read by a quarter but stopped three of the ten long
+runs, and looser truncation (trtol 10 or 15) moved the access time by 7 to 15% (doc/failures.rst).
