@@ -211,7 +211,7 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was @CI_CPU@ CPU-minutes (@CI_WALL@ minutes of wall time on 8 cores), against a budget of 240 CPU-minutes.
+was 310.7 CPU-minutes in its last run on a clean clone (about 58 minutes of wall time on 8 cores), against a budget of 240 CPU-minutes.
 The budget is missed, and the item stands on the pending list (ci_cpu_budget). What the time goes to, each
 figure measured on one thread:
 
