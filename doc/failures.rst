@@ -210,3 +210,41 @@ program that prints the CPU time named a variable ``system``, a built-in functio
 exited with an error and the figure was lost. The same step ran ``times`` on the left of a pipe, where a
 subshell counts none of the script's children and prints zeros. ``times`` now writes a file in the script's
 own shell, awk reads it with plain variable names, and the step fails when it finds no figure.
+
+Model delays from the read slice
+--------------------------------
+
+The first model bench took its five block delays from the read slice, whose cells are schematic and whose
+unselected cells are lumped. Against a whole-macro read on the extracted array, the slice's sum was 1.8%
+slow at tt but 11% slow at ss (5.43 against 4.88 ns), almost all of it in the time from the dummy wordline
+to SAE (3.76 against 3.31 ns). The schematic cell holds 3.29 fF on its floating gate per volt and the
+extracted one 2.75 fF, so at the same current at tt the two cells' currents part at the other corners. The
+model bench now measures the delays on a read path of its own with the array as extracted: the control
+buffer, one predecoder, the row drivers, the extracted array and the column path, with address 63 wired in.
+Its sum came within 0.4% of the whole macro at every corner.
+
+A faster integrator for the full-macro reads
+--------------------------------------------
+
+To win back CPU time, the model bench's read path was run once with trap integration in place of gear at tt
+and ss. It took 40 s instead of 65 s, but SAE rang from point to point around VDD and the step across the
+latch decision grew to 0.4 ns, so the measured crossing was lost. The benches stay on gear.
+
+Sequencer testbench traps in Icarus
+-----------------------------------
+
+Three traps of Icarus 13 were met while writing the sequencer's testbench. ``$isunknown`` on a
+concatenation returned 1 even for known values, so each concatenation is assigned to a vector first.
+A parent's parameter could not be passed to a child's ``parameter string`` ("Unable to bind variable"), so
+the model's IMAGE parameter is untyped. ``$readmemh`` on a missing file only prints an error and leaves the
+words unknown, so the model opens the file first and checks every word.
+
+Flow reports that read clean when missing
+-----------------------------------------
+
+The stock flow's detailed router leaves its DRC report empty when there are no violations, so the file alone
+can't tell a clean route from a report never written. The flow script reads the router's last violation
+count after its completion message and checks it against the report. The platform's Liberty under the flow
+is an older revision than the PDK's, so the flow is pointed at the PDK's slow and fast views, the same that
+the timing runs load. OpenRCX writes a file into the folder it runs from, so the flow runs from the run
+folder with WORK_HOME set, never from the flow's own folder.

@@ -98,9 +98,41 @@ means the read slice, whose cells are all schematic.
 | bitline_capacitance of cell_array (fF) | at most 30 | 28.5 | 28.9 | 28.1 | | | cell_array bench, extracted array |
 
 The plan's target for the trimmed margin is 2 uA beyond the residual offset; the least margin, 4.31 uA at
-ss, is 2.8 uA beyond the 3-sigma offset there (1.50 uA). The two planted faults are caught: the output latch
-with its inputs swapped fails access_words, and the replica bitline without its vias fails the array's LVS.
-model_agreement and the five sequencer rows are not built yet and stand on the pending list.
+ss, is 2.8 uA beyond the 3-sigma offset there (1.50 uA).
+
+The timed model and the sequencer were added after that run. Their figures come from `signoff sim` runs of
+the committed design, one bench at a time:
+
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| model_agreement (%) | within -10 and 10 | -0.36 | -0.14 | -0.29 | -0.14 | -0.31 | model bench: model in Icarus against a whole-macro read, extracted array |
+| sequencer_bench (failures) | 0 | 0 | | | | | sequencer bench, Icarus |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | | | sequencer bench, Icarus |
+| sequencer_routing (violations) | 0 | 0 | | | | | stock OpenROAD flow |
+| sequencer_setup_slack (ns) | at least 0 | 0.697 | | | | | stock flow, slow and fast Liberty, 5% derate |
+| sequencer_hold_slack (ns) | at least 0 | 0.100 | | | | | stock flow, as above |
+
+Four planted faults are caught. The output latch with its inputs swapped and the output stage's pull-up
+drawn 13 um long both fail access_words, the replica bitline without its vias fails the array's LVS, and a
+sequencer whose last-address compare stops at 62 fails sequencer_bench.
+
+## Timed model and autoload sequencer
+
+rtl/agofloat_model.sv is the macro's timed model for the chip's logic simulations. It takes the five block
+delays of a corner as parameters and its words from an image file, and its access time is their plain sum.
+The model bench (scripts/model_bench.py) measures the delays on transistors at each corner: a read path of
+address 63 made of the control buffer, one predecoder, the row drivers, the extracted array and the column
+path. It runs the model in Icarus over the access bench's read sequence, then reads the whole macro on its
+own (three reads, extracted array) and prints the model's error against it. The delays at every corner and
+the timing that a chip team needs are in doc/datasheet.rst.
+
+rtl/autoload_sequencer.sv wakes the macro, reads the 64 addresses at 50 MHz from a 100 MHz clock and passes
+each word on with its address. tb/sequencer_tb.sv checks it around the timed model with six images from
+named seeds (tests/cases/sequencer, written by scripts/make_images.py) at the model's specification-limit
+access time of 8 ns and at 2.3 ns, and tb/sequencer_reset_tb.sv looks for unknown outputs after reset.
+scripts/sequencer_flow.py runs the sequencer through the stock OpenROAD flow on the PDK's platform in a run
+folder of its own (flow/sequencer holds its settings and constraints), then times the routed design with
+the flow's own extraction at the slow and fast corners, one at a time, with a 5% derate.
 
 ## Cell array layout
 
@@ -129,12 +161,16 @@ beside the wide VSS line). Both run in `make rules`, which CI runs.
 | scripts/ | netlisting, stimulus and charge generators, the slice benches, the rule scripts, measurement scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | design review table, design failures, notes on the tunnelling element |
+| rtl/ | the timed model of the macro and the autoload sequencer, in SystemVerilog |
+| tb/ | the Icarus testbenches of the model and the sequencer |
+| flow/ | settings and constraints of the sequencer's run through the stock OpenROAD flow |
+| doc/ | datasheet, design review table, design failures, notes on the tunnelling element |
 
 ## Building and signing off
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Magic, Python 3 with
-numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the machine.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice (with its Icarus co-simulation library),
+xschem, OpenVAF, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy,
+pytest and the klayout module, and `signoff`, the sign-off command installed on the machine.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 of `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which CI
 prints.
@@ -142,7 +178,9 @@ prints.
     make          # builds everything and runs the typical wake-up load, printing the words read and the bit errors
     make test     # unit tests, the two rule scripts on the drawn array, then the whole sign-off
 
-`make charges` reruns the window search and rewrites benches/charges.spice. Outside CI, `make corners`
+`make datasheet` runs the model bench at every corner and the offset bench at ff, then redraws the
+datasheet's plots in doc/ (it needs matplotlib, which CI does not install). `make charges` reruns the window
+search and rewrites benches/charges.spice. Outside CI, `make corners`
 prints the edge currents, their margins to the reference cell and V_BL at every corner, `make crossings`
 runs the window and access benches at the crossings of the specification's ranges, and `make timing`
 measures the CPU time of one full-macro read cycle at tt and ss. All three run their benches through
