@@ -77,9 +77,10 @@ Where a test does not exist yet, the case stays on the pending list.
    * - R10
      - Address changes on CLK edges break setup or hold.
      - medium
-     - A is held from 1 ns before CLK rises to 1 ns after it falls; the benches change A in the middle of
-       the precharge phase. The sequencer is not built yet.
-     - sequencer bench (pending)
+     - A is held from 1 ns before CLK rises to 1 ns after it falls. The sequencer launches A from a
+       falling-edge register in the middle of the precharge phase, and the benches change it there too.
+     - sequencer bench: the address window against mem_clk (least margin 5 ns each way); the timed model
+       drives Q unknown for a read with a setup or hold violation
    * - S1
      - A steady current forced into a data line has already settled when CLK rises, so it hides the
        error that a cell switched by its wordline sees.
