@@ -3,11 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/agofloat.toml
 
-.PHONY: all build netlists osdi stimulus main test unit signoff charges corners crossings timing clean
+.PHONY: all build netlists osdi sequencer stimulus main test unit signoff charges corners crossings timing clean
 
 all: build main
 
-build: netlists osdi stimulus spice/cell_array.spice layout
+build: netlists osdi sequencer stimulus spice/cell_array.spice layout
 
 netlists:
 	bash scripts/netlist_cells.sh
@@ -20,6 +20,13 @@ build/osdi/fowler_nordheim.osdi: va/fowler_nordheim.va
 
 spice/cell_array.spice spice/read_slice.spice: scripts/make_array.py
 	$(PYTHON) scripts/make_array.py
+
+# autoload sequencer for d_cosim in the wake-up bench
+sequencer: build/sequencer/autoload_sequencer.vvp
+
+build/sequencer/autoload_sequencer.vvp: rtl/autoload_sequencer.sv
+	mkdir -p build/sequencer
+	iverilog -g2012 -o $@ $<
 
 stimulus: benches/charges.spice scripts/stimulus.py scripts/make_array.py
 	$(PYTHON) scripts/stimulus.py all
@@ -55,7 +62,7 @@ timing: build
 	$(PYTHON) scripts/cycle_time.py
 
 # cell array drawn by Magic Tcl
-.PHONY: layout rules plots
+.PHONY: layout rules plots datasheet
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -77,3 +84,9 @@ clean:
 # picture of the drawn array for the documents
 plots: layout
 	$(PYTHON) scripts/plot_layout.py
+
+# outside CI: model bench at every corner and the offset run at ff, then the datasheet's plots
+datasheet: build
+	$(SIGNOFF) sim $(CONFIG) model --out build/datasheet/model
+	$(SIGNOFF) sim $(CONFIG) offset --corner ff --out build/datasheet/offset
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet

@@ -1,7 +1,8 @@
-* wakeup: power up, then load all 64 addresses of a seeded image at 50 MHz
+* wakeup: power up, then load all 64 addresses of a seeded image through the autoload sequencer's RTL
 .include ../spice/agofloat.spice
 .include charges.spice
 .include macro_harness.spice
+.include sequencer_drive.spice
 .include ../build/stimulus/wakeup.spice
 .param vdd=1.2
 

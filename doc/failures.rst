@@ -248,3 +248,17 @@ count after its completion message and checks it against the report. The platfor
 is an older revision than the PDK's, so the flow is pointed at the PDK's slow and fast views, the same that
 the timing runs load. OpenRCX writes a file into the folder it runs from, so the flow runs from the run
 folder with WORK_HOME set, never from the flow's own folder.
+
+The sequencer in the wake-up bench
+----------------------------------
+
+d_cosim holds every output of the logic at 0 through the operating point and shows the reset values only
+after its first step. PD would then start low with every control gate at VDD, and the drop of those lines
+when PD rose would move the charge held on each floating gate. The bench ORs PD with the inverted reset,
+so PD is high from time zero.
+
+The sequencer's 100 MHz clock comes from a pulse source through an input bridge. A clock made inside the
+logic, by d_osc or by a delay loop in the Verilog, stopped the run with "time reversal in Icarus Shim VPI"
+errors: ngspice had already advanced Icarus to a time that it then took back when it rejected an analog step.
+The pulse source costs CPU time: every clock edge restarts the step control of the whole macro, so the 64
+reads took 38.4 CPU-minutes at tt against 17 with bench waveforms, although only the logic sees the clock.

@@ -2,6 +2,7 @@
 """Stored charges, clock, address and power-down waveforms for the macro's benches."""
 
 import argparse
+import math
 import random
 import re
 import sys
@@ -18,6 +19,11 @@ WAKE_NS = 500.0
 ADDRESS_LEAD_NS = 5.0
 SWING_V = 0.3
 MAX_STEP_NS = 2
+SYSTEM_PERIOD_NS = 10.0
+RESET_RELEASE_NS = 5.0
+START_NS = 12.0
+SEQUENCER_WAKE_CYCLES = 50
+WORDS = 64
 CHARGES = Path(__file__).resolve().parent.parent / "benches" / "charges.spice"
 
 
@@ -148,14 +154,35 @@ def write(path, lines, words=None):
 
 # Benches
 
+def sequencer_sources():
+    """System clock, reset and start of the autoload sequencer, and the time of the last CLK fall it gives.
+
+    The sequencer reads the 64 addresses in order, one every two clock periods, after its wake-up cycles.
+    """
+    if START_NS <= CHARGE_NS:
+        raise StimulusError(f"start at {START_NS} ns comes before the charge pulses end at {CHARGE_NS} ns")
+    pd_fall = math.ceil(START_NS / SYSTEM_PERIOD_NS) * SYSTEM_PERIOD_NS
+    first_rise = pd_fall + (SEQUENCER_WAKE_CYCLES + 1) * SYSTEM_PERIOD_NS
+    if first_rise - pd_fall < WAKE_NS:
+        raise StimulusError(f"the sequencer wakes the macro for {first_rise - pd_fall} ns, less than {WAKE_NS} ns")
+    last_fall = first_rise + 2 * SYSTEM_PERIOD_NS * (WORDS - 1) + SYSTEM_PERIOD_NS
+
+    # The clock stays a pulse source. A d_osc clock saves its breakpoints, but the Icarus shim then reported time
+    # reversals after steps that ngspice took back, and ngspice's error lines void the run.
+    high = SYSTEM_PERIOD_NS / 2 - EDGE_NS
+    lines = [f"vsys_in sys_in 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {high}n {SYSTEM_PERIOD_NS}n)",
+             f"vrst_in rst_in 0 pwl({pwl([(RESET_RELEASE_NS, 1)])})",
+             f"vstart_in start_in 0 pwl({pwl([(START_NS, 1), (START_NS + SYSTEM_PERIOD_NS, 0)])})"]
+    return lines, last_fall
+
+
 def wakeup(charges):
+    """The seeded image, loaded by the autoload sequencer in benches/sequencer_drive.spice."""
     image = seeded_image("wakeup-image-v1")
-    sequence = Sequence()
-    for address in range(64):
-        sequence.read(address)
-    lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sequence.sources()
-    lines.append(tran(sequence.end_ns))
-    return lines, [word(image, address) for _, address in sequence.reads]
+    sources, last_fall = sequencer_sources()
+    lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sources
+    lines.append(tran(last_fall + 2.0))
+    return lines, [word(image, address) for address in range(WORDS)]
 
 
 def cycle(charges, reads=2):

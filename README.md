@@ -212,7 +212,10 @@ flat, so the gate of cell xr0c0 is the node xr0c0_fg. The window bench finds the
 the programmed edge charge (1 uA) and the reference charge (10 uA) at tt and 27 C, each cell read through a
 mux leg, a clamp and a diode load as the reference line is, and scripts/window.py writes them to
 benches/charges.spice. The wake-up image is drawn from the named seed `wakeup-image-v1`, and each cell's
-charge lies up to 0.3 V of floating-gate swing beyond its edge (seed `wakeup-spread-v1`). The checkerboard
+charge lies up to 0.3 V of floating-gate swing beyond its edge (seed `wakeup-spread-v1`). The wake-up bench
+is driven by the autoload sequencer itself: its RTL runs in Icarus through ngspice's d_cosim
+(benches/sequencer_drive.spice) on a 100 MHz clock, and its PD, CLK and address outputs reach the macro
+through bridges with 0.1 ns edges and the same kit buffers as in the other benches. The checkerboard
 bench puts the edge charges themselves in every cell.
 
 Offset and trim are command benches (scripts/offset_bench.py and scripts/trim_bench.py) on a read slice:
@@ -249,7 +252,9 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was 310.7 CPU-minutes in its last run on a clean clone (about 58 minutes of wall time on 8 cores), against a budget of 240 CPU-minutes.
+was @CI_CPU@ CPU-minutes in its last run on a clean clone (@CI_WALL@ minutes of wall time on 8 cores), against
+a budget of 240 CPU-minutes. The run before the timed model, the sequencer and the sequencer-driven wake-up
+bench took 310.7.
 The budget is missed, and the item stands on the pending list (ci_cpu_budget). What the time goes to, each
 figure measured on one thread:
 
@@ -258,14 +263,18 @@ figure measured on one thread:
 | one full-macro read cycle, tt | 15.8 s | `make timing`: cycle bench, 6 reads less 2 reads, extracted array |
 | one full-macro read cycle, ss | 16.4 s | `make timing`, as above |
 | checkerboard bench, 128 reads and a 500 ns wake-up | about 35 min a corner | from the read cycle |
-| wake-up bench, 64 reads | about 17 min a corner | from the read cycle |
+| wake-up bench, 64 reads driven by the sequencer | 38.4 min at tt | `signoff sim ... wakeup --corner tt` |
 | access bench, 5 reads | 80 s a corner | `signoff sim ... access`, five corners |
 | offset bench, one sample | 12.7 s a corner | `signoff sim ... offset --samples 0`, five corners |
 | trim bench, one sample | 23 s a corner | `signoff sim ... trim --samples 0`, five corners |
+| model bench, one corner | 2.4 min | `signoff sim ... model`, tt |
+| sequencer flow | 1.6 min | `signoff sim ... sequencer_flow` |
 | `make crossings`, 12 runs | 10.1 min | user time of the make |
 
-The checkerboard and wake-up benches at five corners thus take about 255 CPU-minutes, more than the whole
-budget, and the 300 offset and trim runs about 90. Where a read's time goes was read from ngspice's own
+The checkerboard and wake-up benches at five corners thus take about 370 CPU-minutes, more than the whole
+budget, and the 300 offset and trim runs about 90. The sequencer doubles the wake-up bench's cost: its
+100 MHz clock puts an edge into the analog solution every 5 ns, where the stepping starts small again,
+although only the logic sees it. Where a read's time goes was read from ngspice's own
 counts on the cycle bench: about 80% is the evaluation of the devices (the extracted array alone holds 1140
 high-voltage PSP transistors), and each read takes about 340 accepted steps, most of them within a
 nanosecond of a clock edge. reltol 2e-3 cut a read by a quarter but stopped three of the ten long
