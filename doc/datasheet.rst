@@ -99,7 +99,7 @@ Figure                                         Limit           tt      ss      f
 =============================================  ==============  ======  ======  ======  ======  ======  =================
 Access time (ns)                               8 (spec)        2.947   4.882   2.264   4.023   3.748   extracted array
 Checkerboard and complement, bit errors        0 (spec)        0       0       0       0       0       extracted array
-Wake-up load of 64 words, bit errors           0               0       0       0       0       0       extracted array
+Wake-up load by the sequencer, bit errors      0               0       0       0       0       0       extracted array
 Read current at 50 MHz (uA)                    400 at tt       280.8                                   extracted array
 Power-down current (uA)                        2 at ff                         0.748                   extracted array
 Offset, mean -3 sigma and +3 sigma (uA)        3 (spec)        -2.06,  -1.50,  -1.20,  -1.78,  -1.53,  schematic
