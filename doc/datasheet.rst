@@ -94,19 +94,19 @@ Electrical characteristics
 
 From the CI run of the committed design. Limits marked "spec" are the specification's.
 
-=============================================  ==============  ======  ======  ======  ======  ======  =================
-Figure                                         Limit           tt      ss      ff      sf      fs      Source
-=============================================  ==============  ======  ======  ======  ======  ======  =================
-Access time (ns)                               8 (spec)        2.947   4.882   2.264   4.023   3.748   extracted array
-Checkerboard and complement, bit errors        0 (spec)        0       0       0       0       0       extracted array
-Wake-up load by the sequencer, bit errors      0               0       0       0       0       0       extracted array
-Read current at 50 MHz (uA)                    400 at tt       280.8                                   extracted array
-Power-down current (uA)                        2 at ff                         0.748                   extracted array
-Offset, mean -3 sigma and +3 sigma (uA)        3 (spec)        -2.06,  -1.50,  -1.20,  -1.78,  -1.53,  schematic
-                                                               2.18    1.34    2.54    1.63    1.53
-Least edge margin after trim, 30 samples (uA)  none            7.85    4.31    4.71    6.18    4.52    schematic
-Read disturb of 10^6 reads (% of window)       1 at ff (spec)                  1.6e-46                 extracted array
-=============================================  ==============  ======  ======  ======  ======  ======  =================
+=============================================  ==============  ========  ========  ========  ========  ========  =================
+Figure                                         Limit           tt        ss        ff        sf        fs        Source
+=============================================  ==============  ========  ========  ========  ========  ========  =================
+Access time (ns)                               8 (spec)        2.947     4.882     2.264     4.023     3.748     extracted array
+Checkerboard and complement, bit errors        0 (spec)        0         0         0         0         0         extracted array
+Wake-up load by the sequencer, bit errors      0               0         0         0         0         0         extracted array
+Read current at 50 MHz (uA)                    400 at tt       280.8                                             extracted array
+Power-down current (uA)                        2 at ff                             0.748                         extracted array
+Offset, mean -3 sigma and +3 sigma (uA)        3 (spec)        -2.06,    -1.50,    -1.20,    -1.78,    -1.53,    schematic
+                                                               2.18      1.34      2.54      1.63      1.53
+Least edge margin after trim, 30 samples (uA)  none            7.85      4.31      4.71      6.18      4.52      schematic
+Read disturb of 10^6 reads (% of window)       1 at ff (spec)                      1.6e-46                       extracted array
+=============================================  ==============  ========  ========  ========  ========  ========  =================
 
 The stretch goal of the specification, an access time of 5 ns or less at ss on the extracted array, is met
 at 4.882 ns. The trimmed edge margin is the least distance of any edge cell's current from the reference

@@ -186,7 +186,7 @@ reltol 1e-3                               2.948       4.885       3.744       1
 reltol 2e-3                               2.945       4.794       3.697       0.75
 reltol 2e-3, trtol 10                     2.753       4.662       3.610       0.68
 reltol 2e-3, trtol 15                     2.511       4.246       3.597       0.56
-trap, reltol 2e-3                         stopped after 2 of 6 reads (cycle bench, tt)
+trap, reltol 2e-3                         not run     not run     not run     the cycle bench stopped after 2 of 6 reads at tt
 ========================================  ==========  ==========  ==========  ==================
 
 The access bench, whose figure is a time, stays at reltol 1e-3. On the read slice, reltol 2e-3 moved
@@ -260,5 +260,32 @@ so PD is high from time zero.
 The sequencer's 100 MHz clock comes from a pulse source through an input bridge. A clock made inside the
 logic, by d_osc or by a delay loop in the Verilog, stopped the run with "time reversal in Icarus Shim VPI"
 errors: ngspice had already advanced Icarus to a time that it then took back when it rejected an analog step.
-The pulse source costs CPU time: every clock edge restarts the step control of the whole macro, so the 64
-reads took 38.4 CPU-minutes at tt against 17 with bench waveforms, although only the logic sees the clock.
+The first sequencer-driven run of the 64 reads took 38.4 CPU-minutes at tt against 17 with bench waveforms.
+The clock's edges were blamed first, wrongly, as the runs below show.
+
+Where the sequencer's cost came from: seven runs outside CI, each of the wake-up bench cut at 620 ns (the
+500 ns wake-up and four or five reads) at tt, with ngspice's own counts of time points:
+
+=====================================================================  ========  ========
+Run                                                                    accepted  rejected
+=====================================================================  ========  ========
+bench waveforms, no logic                                              2155      715
+the sequencer through d_cosim, as in the wake-up bench then            5083      1441
+as above, the clock's edges 1 ns instead of 0.1 ns                     4686      1424
+as above, the clock a triangle of 5 ns ramps                           4003      1529
+bench waveforms drive the macro, the sequencer runs beside it          5320      1545
+bench waveforms drive the macro, an XSPICE flip-flop divides a clock   5496      1547
+the sequencer through d_cosim with ``set xtrtol=7``                    3278      638
+=====================================================================  ========  ========
+
+Within a read, from 602 to 603 ns, where no clock edge or event falls, the two runs with logic beside the
+macro took 153 and 155 time points against 72 without logic, so the sharpness of the clock and what drove
+the macro did not matter. The cause was in the run's log: with any XSPICE instance in the circuit, ngspice
+prints "Reducing trtol to 1 for xspice 'A' devices" and truncates every step of the whole circuit seven
+times tighter than the other benches do. ``set xtrtol=7`` keeps the default of 7, and the reads then took
+as many time points as with bench waveforms (767 against 721 for two reads). It was not kept: over the
+whole 64 reads the run at ss read 0 errors, but the run at tt stopped with "Timestep too small" at
+1792 ns, about 2 ns after the last CLK rise, at a latch decision. A numerical stop is a failure to find
+rather than a setting to tune around, so the wake-up bench keeps ngspice's trtol of 1 and its cost, and
+the stop at tt is not yet explained. The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took
+2432, 2395 and 2392 time points for six reads, so slower bench edges save nothing either.

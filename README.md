@@ -71,8 +71,9 @@ the cell in row A[5:2] and column 4b + A[1:0].
 ## Results
 
 Every figure below comes from one CI run of the design as committed here (`.ci/run` on a clean clone, which
-runs `signoff run signoff/agofloat.toml` and `signoff run signoff/cell_array.toml`; SIGNOFF OPEN for the
-macro, with only the pending rows open, and SIGNOFF PASS for the array). "Extracted array" means the
+runs `signoff run signoff/agofloat.toml` and `signoff run signoff/cell_array.toml`; SIGNOFF PASS for both.
+The two items left on signoff/pending are the project's own, the CPU budget of CI and the stand-in for the
+kit's latch-up check, which no check of signoff judges). "Extracted array" means the
 periphery as schematic and the cell array as extracted from the drawn layout (capacitance only); "schematic"
 means the read slice, whose cells are all schematic.
 
@@ -100,8 +101,7 @@ means the read slice, whose cells are all schematic.
 The plan's target for the trimmed margin is 2 uA beyond the residual offset; the least margin, 4.31 uA at
 ss, is 2.8 uA beyond the 3-sigma offset there (1.50 uA).
 
-The timed model and the sequencer were added after that run. Their figures come from `signoff sim` runs of
-the committed design, one bench at a time:
+The rows of the timed model and the sequencer, from the same CI run:
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
@@ -243,7 +243,9 @@ run of a sample, because only parameters change between them.
 ## Simulation settings
 
 Every run has chgtol 1e-16 from the configuration, with gear integration and KLU, and the step capped at
-2 ns (10 ns in the quiet part of the power-down bench). Every transient runs at reltol 1e-3 and vntol 1e-4,
+2 ns (10 ns in the quiet part of the power-down bench). In the wake-up bench, whose sequencer runs as XSPICE
+instances, ngspice lowers trtol from its default of 7 to 1 for the whole circuit; that is kept (see below).
+Every transient runs at reltol 1e-3 and vntol 1e-4,
 which kept the access time within 3 ps of a run at reltol 1e-4 at tt and ss (access bench, extracted
 array). reltol 2e-3 would save about a quarter of the CPU time, but it moved the access time at ss by 1.9%
 and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up runs stopped with it
@@ -252,9 +254,9 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was @CI_CPU@ CPU-minutes in its last run on a clean clone (@CI_WALL@ minutes of wall time on 8 cores), against
-a budget of 240 CPU-minutes. The run before the timed model, the sequencer and the sequencer-driven wake-up
-bench took 310.7.
+was 588.5 CPU-minutes in its last run on a clean clone (94 minutes of wall time on 8 cores; runs outside CI
+shared the machine for part of it), against a budget of 240 CPU-minutes. The run before the timed model, the
+sequencer and the sequencer-driven wake-up bench took 310.7.
 The budget is missed, and the item stands on the pending list (ci_cpu_budget). What the time goes to, each
 figure measured on one thread:
 
@@ -271,10 +273,11 @@ figure measured on one thread:
 | sequencer flow | 1.6 min | `signoff sim ... sequencer_flow` |
 | `make crossings`, 12 runs | 10.1 min | user time of the make |
 
-The checkerboard and wake-up benches at five corners thus take about 370 CPU-minutes, more than the whole
-budget, and the 300 offset and trim runs about 90. The sequencer doubles the wake-up bench's cost: its
-100 MHz clock puts an edge into the analog solution every 5 ns, where the stepping starts small again,
-although only the logic sees it. Where a read's time goes was read from ngspice's own
+The checkerboard and wake-up runs took about 42 and 41 CPU-minutes a corner in that CI run (read from the
+process table as they ended), about 415 CPU-minutes at five corners, far more than the whole budget, and the 300 offset and trim runs about 90. The sequencer doubles the wake-up bench's cost, because
+ngspice lowers trtol to 1 for the whole circuit when XSPICE instances are in it. `set xtrtol=7` undid that,
+but the 64-read run at tt then stopped with "Timestep too small" at a latch decision, so it was not kept
+(doc/failures.rst). Where a read's time goes was read from ngspice's own
 counts on the cycle bench: about 80% is the evaluation of the devices (the extracted array alone holds 1140
 high-voltage PSP transistors), and each read takes about 340 accepted steps, most of them within a
 nanosecond of a clock edge. reltol 2e-3 cut a read by a quarter but stopped three of the ten long
