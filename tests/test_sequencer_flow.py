@@ -117,8 +117,8 @@ def test_no_run_folder(monkeypatch):
         sequencer_flow.run_folder(arguments)
 
 
-def test_run_folder_in_git_tree(monkeypatch):
-    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+def test_run_folder_in_git_tree(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow_home"))
     arguments = type("Arguments", (), {"out": str(ROOT / "flow" / "run")})()
     with pytest.raises(FlowError, match="project tree"):
         sequencer_flow.run_folder(arguments)
