@@ -286,6 +286,20 @@ times tighter than the other benches do. ``set xtrtol=7`` keeps the default of 7
 as many time points as with bench waveforms (767 against 721 for two reads). It was not kept: over the
 whole 64 reads the run at ss read 0 errors, but the run at tt stopped with "Timestep too small" at
 1792 ns, about 2 ns after the last CLK rise, at a latch decision. A numerical stop is a failure to find
-rather than a setting to tune around, so the wake-up bench keeps ngspice's trtol of 1 and its cost, and
-the stop at tt is not yet explained. The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took
-2432, 2395 and 2392 time points for six reads, so slower bench edges save nothing either.
+rather than a setting to tune around, so the wake-up bench keeps ngspice's trtol of 1 and its cost.
+
+The stop at tt was traced in a rerun outside CI with ``set xtrtol=7`` that saved every node from 1770 ns
+on. It stopped at the same time, 1792.16 ns, with a last step of 2.5e-21 s after 1228 iterations on the
+last time point; at the last accepted point every node was still within its rails. The last accepted steps
+were 0.18 and 0.20 ns long while the timer's trip node rose from 0.13 through 0.23 to 0.37 V, faster at
+each step as the replica node fell, towards the threshold of the skewed inverter that watches it. A next
+step of that length carries that inverter, the go and reset gates, SAE and all four latches through their
+switching at once. That is the pattern of the checkerboard's stop at reltol 2e-3 (in "Full-macro
+transients stopping with Timestep too small" above). In the first cut's stop of that section, the logged
+PSP evaluations showed Newton running away through such a switching, with no voltage limiting in the kit's
+PSP model, and every shorter retry starting from its NaN. The iterations of this run were not logged, so
+that last part is taken from that trace and not seen here. Truncation at trtol 7 sets the step from the slowly moving nodes before the trip, so it is not
+safe at every read; trtol 1 keeps the steps short enough there, and stays.
+
+The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took 2432, 2395 and 2392 time points for six
+reads, so slower bench edges save nothing either.

@@ -276,9 +276,19 @@ figure measured on one thread:
 The checkerboard and wake-up runs took about 42 and 41 CPU-minutes a corner in that CI run (read from the
 process table as they ended), about 415 CPU-minutes at five corners, far more than the whole budget, and the 300 offset and trim runs about 90. The sequencer doubles the wake-up bench's cost, because
 ngspice lowers trtol to 1 for the whole circuit when XSPICE instances are in it. `set xtrtol=7` undid that,
-but the 64-read run at tt then stopped with "Timestep too small" at a latch decision, so it was not kept
+but the 64-read run at tt then stopped with "Timestep too small" at a latch decision, so it was not kept.
+A rerun that saved every node traced that stop to a step of 0.2 ns, set by the slowly moving nodes before
+the timer trips, that would carry the timer, SAE and all four latches through their switching at once
 (doc/failures.rst). Where a read's time goes was read from ngspice's own
 counts on the cycle bench: about 80% is the evaluation of the devices (the extracted array alone holds 1140
 high-voltage PSP transistors), and each read takes about 340 accepted steps, most of them within a
 nanosecond of a clock edge. reltol 2e-3 cut a read by a quarter but stopped three of the ten long
 runs, and looser truncation (trtol 10 or 15) moved the access time by 7 to 15% (doc/failures.rst).
+
+Why the budget is out of reach with these rows and this simulator: the specification's rows need 640
+full-macro reads for the checkerboard (128 at each of five corners) and 320 for the wake-up load (64 at
+each corner). At the 15.8 s of one read cycle at tt with ngspice's default truncation, those 960 reads
+alone take about 253 CPU-minutes, more than the whole budget before the wake-ups, the sequencer's trtol of
+1, the 300 offset and trim searches or any other bench. Meeting it would need a read to cost well under
+half of what it does, and none of the settings tried (above) does that without a stop or a move in the
+access time. The item stays on the pending list with its figure.
