@@ -254,9 +254,12 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was 588.5 CPU-minutes in its last run on a clean clone (94 minutes of wall time on 8 cores; runs outside CI
-shared the machine for part of it), against a budget of 240 CPU-minutes. The run before the timed model, the
-sequencer and the sequencer-driven wake-up bench took 310.7.
+was 450.7 CPU-minutes in its last run on a clean clone (72 minutes of wall time on 8 cores, with nothing
+else running), against a budget of 240 CPU-minutes. The run before it, of the same design, took 588.5
+CPU-minutes and 94 minutes while runs outside CI shared the machine: a run's CPU time grows when every core
+is busy, so the figure depends on the load. On a machine with 4 cores the whole CI would take about two
+hours, against CI's limit of 120 minutes. The run before the timed model, the sequencer and the
+sequencer-driven wake-up bench took 310.7.
 The budget is missed, and the item stands on the pending list (ci_cpu_budget). What the time goes to, each
 figure measured on one thread:
 
@@ -273,8 +276,10 @@ figure measured on one thread:
 | sequencer flow | 1.6 min | `signoff sim ... sequencer_flow` |
 | `make crossings`, 12 runs | 10.1 min | user time of the make |
 
-The checkerboard and wake-up runs took about 42 and 41 CPU-minutes a corner in that CI run (read from the
-process table as they ended), about 415 CPU-minutes at five corners, far more than the whole budget, and the 300 offset and trim runs about 90. The sequencer doubles the wake-up bench's cost, because
+The checkerboard and wake-up runs took about 30 and 33 minutes a corner on one thread each in the last CI
+run (read from the times of their run folders' first and last files), about 315 CPU-minutes at five
+corners, more than the whole budget; in the shared run before it they took about 42 and 41. The 300 offset
+and trim runs took about 90. The sequencer doubles the wake-up bench's cost, because
 ngspice lowers trtol to 1 for the whole circuit when XSPICE instances are in it. `set xtrtol=7` undid that,
 but the 64-read run at tt then stopped with "Timestep too small" at a latch decision, so it was not kept.
 A rerun that saved every node traced that stop to a step of 0.2 ns, set by the slowly moving nodes before
