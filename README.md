@@ -254,9 +254,9 @@ and the offset at fs by 0.25 uA, and three of the ten checkerboard and wake-up r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was 450.7 CPU-minutes in its last run on a clean clone (72 minutes of wall time on 8 cores, with nothing
-else running), against a budget of 240 CPU-minutes. The run before it, of the same design, took 588.5
-CPU-minutes and 94 minutes while runs outside CI shared the machine: a run's CPU time grows when every core
+was 451.8 CPU-minutes in its last run on a clean clone (72 minutes of wall time on 8 cores, with nothing
+else running), against a budget of 240 CPU-minutes; the run before it took 450.7 and 72 minutes. An earlier
+run of the same design took 588.5 CPU-minutes and 94 minutes while runs outside CI shared the machine: a run's CPU time grows when every core
 is busy, so the figure depends on the load. On a machine with 4 cores the whole CI would take about two
 hours, against CI's limit of 120 minutes. The run before the timed model, the sequencer and the
 sequencer-driven wake-up bench took 310.7.
