@@ -2,7 +2,8 @@
 //
 // A rising CLK with PD low starts a read of word A. Q keeps its last value until SAE, is unknown until the access
 // time and then drives the word, which it holds until the next read's SAE. A setup, hold, wake-up or clock pulse
-// violation leaves Q unknown for the rest of that read and is counted in violations. PD high forces Q low.
+// violation, or PD falling while CLK is high, leaves Q unknown for the rest of that read and is counted in
+// violations. PD high forces Q low.
 `timescale 1ns / 1ps
 
 // IMAGE holds a string but is left untyped, because Icarus 13 can't bind a parent's parameter to a string parameter.
@@ -86,12 +87,16 @@ module agofloat_model #(
         read_number = read_number + 1;
         read_bad = 1'b0;
         read_seen = 1'b0;
-        if (PD === 1'b1)
+        if (PD === 1'b1) begin
             data = 4'b0000;
-        else if (PD === 1'b0)
+        end else if (PD === 1'b0) begin
             pd_fall_time = $realtime;
-        else
+            // The macro's gated clock rises with PDB here, so a read starts with no address window.
+            if (CLK === 1'b1)
+                violation("PD falling while CLK high");
+        end else begin
             data = 'x;
+        end
         @(PD);
     end
 

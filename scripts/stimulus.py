@@ -221,20 +221,70 @@ def pattern(charges):
     return lines, [word(first, a) for a in range(64)] + [word(second, a) for a in range(64)]
 
 
-def access(charges):
-    """Address 63 holds F and 62 holds 0, both at the edge charges, so every Q toggles both ways on row 15.
+# The worst access pattern. SAE moves with the word being read and a falling Q is slower than a rising one, so
+# every bit is read once as a lone 0 in an otherwise erased word and once as a lone 1 in an otherwise programmed
+# word, each right after its complement, at the far row and column. The first word follows the wake-up.
+FAR_ADDRESS = 63
+WORST_WORDS = (0xE, 0x1, 0xE, 0xD, 0x2, 0xD, 0xB, 0x4, 0xB, 0x7, 0x8, 0x7)
+CHARGE_STEP_NS = 3.0
 
-    The first read returns F, so it is timed from Q held low in power-down, 500 ns after PD fell.
-    """
+
+def far_gates(address=FAR_ADDRESS):
+    """Flat names of the floating gates that hold bits 0 to 3 of an address."""
+    row, column = address >> 2, address & 3
+    return [make_array.extracted(f"xr{row}c{4 * bit + column}.fg") for bit in range(4)]
+
+
+def word_image(word, address=FAR_ADDRESS):
+    """Every cell programmed but the bits of word at address, which are erased."""
     image = [[False] * 16 for _ in range(16)]
+    row, column = address >> 2, address & 3
     for bit in range(4):
-        image[15][4 * bit + 3] = True
+        image[row][4 * bit + column] = bool((word >> bit) & 1)
+    return image
+
+
+def word_steps(prefix, words, rises, charges, address=FAR_ADDRESS):
+    """Charge steps early in each precharge that turn the word stored at address into the next one of words.
+
+    rises holds the CLK rise of every read in ns; read k finds words[k]. Each step is a trapezoid of
+    CHARGE_STEP_NS whose area is the edge-to-edge charge, while the wordline is low.
+    """
+    if len(words) != len(rises):
+        raise StimulusError(f"{len(words)} words for {len(rises)} reads")
+    swing = charges["q_erased"] - charges["q_programmed"]
+    lines = []
+    for bit, gate in enumerate(far_gates(address)):
+        points = [(0.0, 0.0)]
+        for before, after, rise in zip(words, words[1:], rises[1:]):
+            change = ((after >> bit) & 1) - ((before >> bit) & 1)
+            if not change:
+                continue
+            level = change * swing / ((CHARGE_STEP_NS - 0.5) * 1e-9)
+            begin = rise - PERIOD_NS / 2 + 0.5
+            points += [(begin, 0.0), (begin + 0.5, level), (begin + CHARGE_STEP_NS - 0.5, level),
+                       (begin + CHARGE_STEP_NS, 0.0)]
+        if len(points) > 1:
+            text = " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
+            lines.append(f"istep_b{bit} 0 {prefix}.{gate} pwl({text})")
+    return lines
+
+
+def worst_reads(prefix, charges, words=WORST_WORDS):
+    """Sources of the worst access pattern read at the far address, and the expected words."""
     sequence = Sequence()
-    for address in (63, 62, 63, 62, 63):
-        sequence.read(address)
-    lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
+    for _ in words:
+        sequence.read(FAR_ADDRESS)
+    rises = [rise for rise, _ in sequence.reads]
+    lines = charge_sources(prefix, cell_charges(word_image(words[0]), charges))
+    lines += word_steps(prefix, list(words), rises, charges) + sequence.sources()
     lines.append(tran(sequence.end_ns))
-    return lines, [word(image, address) for _, address in sequence.reads]
+    return lines, list(words)
+
+
+def access(charges):
+    """The worst pattern at the far row and column, at the edge charges; the first read is timed from Q held low."""
+    return worst_reads("xmacro.xarray", charges)
 
 
 def read_power(charges):
