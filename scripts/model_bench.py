@@ -262,7 +262,8 @@ def bitline_deck(header, netlist, charges, lead_ns, wordlines):
     body += wordline_sources(rises, lead_ns, wordlines[f"wl{FAR_ROW}"], wordlines["dwl"])
     bitlines = " ".join(f"bl{column}" for column in range(16))
     body.append(f"xcolumns {bitlines} rbl pbl dwl {column_selects()} clki clkn pdi pdb q0 q1 q2 q3 vdd vss column_path")
-    waves = ["v(dwl)", "v(xcolumns.rst)", "v(xcolumns.sae)"]
+    # CLK and the far wordline are kept for the datasheet's plot.
+    waves = ["v(clk)", f"v(wl{FAR_ROW})", "v(dwl)", "v(xcolumns.rst)", "v(xcolumns.sae)"]
     return deck("bitline block of the model bench", header, netlist, body, waves, rises[-1] + stimulus.PERIOD_NS,
                 ["column_path.spice"]), rises
 
@@ -319,7 +320,9 @@ def sense_deck(header, netlist, charges, lead_ns, wordlines, strobe):
         points += ramp(rise + lead_ns + strobe.delay, strobe.ramp, rising=False)
         points += ramp(rise + stimulus.PERIOD_NS / 2 + 0.3, strobe.ramp)
     body.append(pwl("vrst", "rst", points, "{vdd}"))
-    waves = ["v(rst)"] + [f"v(xcolumns.{side}{bit})" for side in ("one", "zero") for bit in range(4)]
+    # SN0, RSN and Q0 are kept for the datasheet's plot.
+    waves = ["v(rst)", "v(xcolumns.sn0)", "v(xcolumns.rsn)", "v(q0)"]
+    waves += [f"v(xcolumns.{side}{bit})" for side in ("one", "zero") for bit in range(4)]
     return deck("sense block of the model bench", header, netlist, body, waves, rises[-1] + stimulus.PERIOD_NS), rises
 
 

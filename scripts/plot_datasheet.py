@@ -47,25 +47,27 @@ def waves(path):
 def read_plot(model, output):
     figure, axes = plt.subplots(4, 2, figsize=(9, 7), sharex=True)
     for column, corner in enumerate(("tt", "ss")):
-        columns = waves(model / corner / "read_path" / "waves.txt")
-        time = columns["time"] * 1e9
-        window = (time > 515) & (time < 545)
-        t = time[window]
+        strobe = waves(model / corner / "bitline" / "waves.txt")
+        sensed = waves(model / corner / "sense" / "waves.txt")
         top, wordline, sense, latch = axes[:, column]
-        top.plot(t, columns["clk"][window], label="CLK")
-        top.plot(t, columns["sae"][window], label="SAE")
-        wordline.plot(t, columns["wl15"][window], label="WL15 (far row)")
-        wordline.plot(t, columns["dwl"][window], "--", label="DWL")
-        sense.plot(t, columns["sn0"][window], label="SN0")
-        sense.plot(t, columns["rsn"][window], label="RSN")
-        latch.plot(t, columns["q0"][window], label="Q0")
+        for name, columns, axis, label, style in (
+                ("clk", strobe, top, "CLK", "-"), ("sae", strobe, top, "SAE", "-"),
+                ("wl15", strobe, wordline, "WL15 (far row)", "-"), ("dwl", strobe, wordline, "DWL", "--"),
+                ("sn0", sensed, sense, "SN0", "-"), ("rsn", sensed, sense, "RSN", "-"),
+                ("one0", sensed, latch, "latch ONE0", "--"), ("zero0", sensed, latch, "latch ZERO0", "--"),
+                ("q0", sensed, latch, "Q0", "-")):
+            if name not in columns:
+                raise PlotError(f"the {corner} block decks have no {name}")
+            time = columns["time"] * 1e9
+            window = (time > 515) & (time < 545)
+            axis.plot(time[window], columns[name][window], style, label=label)
         top.set_title(f"{corner}, {SUPPLY[corner]} V")
         latch.set_xlabel("time (ns)")
         for axis in axes[:, column]:
             axis.set_ylabel("V")
             axis.grid(alpha=0.3)
             axis.legend(loc="upper right", fontsize=7)
-    figure.suptitle("Reads of address 63 (erased, then programmed), array extracted", fontsize=10)
+    figure.suptitle("Bitline and sense decks of the model bench: F, then 0, at address 63, array extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
