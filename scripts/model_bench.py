@@ -369,7 +369,9 @@ def sense_edges(columns, rises, vdd):
 
 # Output: the latch's decision edge through the output latch to Q at 50% into 25 fF
 
-OUTPUT_EVENTS_NS = {"rising": 20.0, "falling": 30.0}
+# Each decision is held for OUTPUT_HOLD_NS, well past a sense phase, so that a slow output stage still gives a figure.
+OUTPUT_EVENTS_NS = {"rising": 20.0, "falling": 40.0}
+OUTPUT_HOLD_NS = 15.0
 
 
 def output_deck(header, netlist, decisions):
@@ -382,11 +384,12 @@ def output_deck(header, netlist, decisions):
         offsets, one, zero = decisions[direction].nodes
         for name, values in (("one", one), ("zero", zero)):
             points[name] += [(at + offset, f"{value:.5f}") for offset, value in zip(offsets, values)]
-            points[name] += [(at + 4.0, f"{values[-1]:.5f}"), (at + 4.1, f"{values[0]:.5f}")]
+            points[name] += [(at + OUTPUT_HOLD_NS, f"{values[-1]:.5f}"), (at + OUTPUT_HOLD_NS + 0.1, f"{values[0]:.5f}")]
     for name in ("one", "zero"):
         body.append(pwl(f"v{name}", name, points[name], f"{decisions['rising'].nodes[1 if name == 'one' else 2][0]:.5f}"))
     waves = ["v(one)", "v(zero)", "v(q)"]
-    return deck("output block of the model bench", header, netlist, body, waves, 40.0), OUTPUT_EVENTS_NS
+    end = max(OUTPUT_EVENTS_NS.values()) + OUTPUT_HOLD_NS + 1.0
+    return deck("output block of the model bench", header, netlist, body, waves, end), OUTPUT_EVENTS_NS
 
 
 def output_edges(columns, times, vdd):
@@ -395,7 +398,7 @@ def output_edges(columns, times, vdd):
     half = vdd / 2
     delays = {}
     for direction, at in times.items():
-        after, before = (at - 3.0) * 1e-9, (at + 4.0) * 1e-9
+        after, before = (at - 3.0) * 1e-9, (at + OUTPUT_HOLD_NS) * 1e-9
         decided = crossing(time, np.abs(one - zero), half, after, before, True, f"the decision for Q {direction}")
         changed = crossing(time, output, half, decided, before, direction == "rising", f"Q {direction}")
         delays[direction] = (changed - decided) * 1e9
@@ -528,11 +531,9 @@ def main(argv=None):
 
     delays, notes = block_delays(folder, header, netlist, vdd, charges)
     model, model_errors, violations = model_access(folder, delays)
-    if model_errors or violations:
-        raise ModelBenchError(f"the model read {model_errors:g} bits wrong with {violations:g} timing violations")
     checks = model_checks(folder)
-    transistors, macro_errors = transistor_access(folder, header, netlist, vdd, charges)
 
+    # The model's figures are printed before the whole-macro read, so a run whose read fails still shows them.
     print("source: each block delay from a deck of its own with the array extracted; model access from Icarus "
           "on their sum; transistor access from a whole-macro read of the worst pattern with the array extracted")
     for name in BLOCKS:
@@ -546,7 +547,11 @@ def main(argv=None):
     print(f"model_access_ns = {model:.4f}")
     print(f"model_bit_errors = {model_errors:g}")
     print(f"model_violations = {violations:g}")
-    print(f"check_failures = {checks:g}")
+    print(f"check_failures = {checks:g}", flush=True)
+    if model_errors or violations:
+        raise ModelBenchError(f"the model read {model_errors:g} bits wrong with {violations:g} timing violations")
+
+    transistors, macro_errors = transistor_access(folder, header, netlist, vdd, charges)
     print(f"transistor_access_ns = {transistors:.4f}")
     print(f"transistor_bit_errors = {macro_errors:g}")
     print(f"access_error_pct = {100 * (model - transistors) / transistors:.3f}")
