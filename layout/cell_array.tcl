@@ -83,8 +83,9 @@ cut hvpdc 0.90 1.62
 cut hvpdc 1.73 1.62
 cut hvnsc 0.39 1.62
 
-# Floor plan: a column of edge cells on each side, the data columns with a tie column between 7 and 8,
-# then the reference and replica columns, each behind a spacer wide enough to part their n-wells.
+# Floor plan: a column of edge cells on each side, the data columns with a tie column between 7 and 8 and a
+# guard column right of 15, then the reference and replica columns, each between two dummy columns in its
+# own wells and behind a spacer wide enough to part their n-wells.
 set columns {}
 set x 0
 lappend columns [list left $x]
@@ -92,15 +93,17 @@ for {set c 0} {$c < 16} {incr c} {
     set x [expr {$x + $cell_width + ($c == 8 ? $tie_gap : 0)}]
     lappend columns [list $c $x]
 }
-set x [expr {$x + $spacer}]
-lappend columns [list ref $x]
-set x [expr {$x + $spacer}]
-lappend columns [list rep $x]
-set x [expr {$x + $cell_width}]
-lappend columns [list right $x]
+foreach {name step} [list guard $cell_width ref_left $spacer ref $cell_width ref_right $cell_width \
+        rep_left $spacer rep $cell_width right $cell_width] {
+    set x [expr {$x + $step}]
+    lappend columns [list $name $x]
+}
 foreach column $columns { set column_x([lindex $column 0]) [lindex $column 1] }
+set bitline_columns {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 ref rep}
+set dummy_columns {left guard ref_left ref_right rep_left right}
 
-# Rows from the bottom: edge row, dummy row, data rows 15 to 0, edge row
+# Rows from the bottom: edge row, dummy row, data rows 15 to 0, edge row. The reference and replica cells
+# sit side by side in row 15, next to the dummy row whose wordline also fires the replica.
 set rows [list bottom dummy]
 for {set r 15} {$r >= 0} {incr r -1} { lappend rows $r }
 lappend rows top
@@ -110,45 +113,27 @@ foreach row $rows {
     set y [expr {$y + $row_pitch}]
 }
 set array_top [expr {$row_y(top) + 6.6}]
+set selected_row 15
 
 # Tie columns: left edge, between data columns 7 and 8, in both spacers, right edge
-set ties [list \
-    [expr {$column_x(left) - 0.55}] \
-    [expr {$column_x(7) + 2.13}] \
-    [expr {$column_x(15) + 2.13}] \
-    [expr {$column_x(ref) + 2.13}] \
-    [expr {$column_x(right) + 2.13}]]
-set left_tie [lindex $ties 0]
-set ref_tie [lindex $ties 2]
-set rep_tie [lindex $ties 3]
-set right_tie [lindex $ties 4]
+set left_tie [expr {$column_x(left) - 0.55}]
+set reference_tie [expr {$column_x(guard) + 2.13}]
+set replica_tie [expr {$column_x(ref_right) + 2.13}]
+set right_tie [expr {$column_x(right) + 2.13}]
+set ties [list $left_tie [expr {$column_x(7) + 2.13}] $reference_tie $replica_tie $right_tie]
+
+# Reference and replica control-gate lines in the spacers, clear of every floating gate
+set reference_gate_x [expr {$column_x(ref_left) - 0.60}]
+set replica_gate_x [expr {$column_x(rep_left) - 0.60}]
 
 # Instance names as in spice/cell_array.spice
 proc instance {row column} {
-    set edge [expr {$row eq "top" || $row eq "bottom"}]
-    if {$row eq "dummy"} {
-        switch -- $column {
-            left - right { return "xdum_$column" }
-            ref { return "xref_dummy" }
-            rep { return "xrep_dummy" }
-            default { return "xdum$column" }
-        }
+    set data_column [string is integer $column]
+    switch -- $row {
+        dummy { return [expr {$data_column ? "xdum$column" : "xdum_$column"}] }
+        top - bottom { return [expr {$data_column ? "x$row$column" : "x${row}_$column"}] }
     }
-    if {$edge} {
-        switch -- $column {
-            left - right { return "x${row}_$column" }
-            ref { return "xref_$row" }
-            rep { return "xrep_$row" }
-            default { return "x$row$column" }
-        }
-    }
-    switch -- $column {
-        left { return "xleft$row" }
-        right { return "xright$row" }
-        ref { return "xref$row" }
-        rep { return "xrep$row" }
-        default { return "xr${row}c$column" }
-    }
+    return [expr {$data_column ? "xr${row}c$column" : "x$column$row"}]
 }
 
 cellname create cell_array
@@ -168,23 +153,29 @@ foreach row $rows {
 }
 
 set data_left $column_x(left)
-set data_right [expr {$column_x(15) + $cell_width}]
+set data_right [expr {$column_x(guard) + $cell_width}]
 
 foreach row $rows {
     set y $row_y($row)
     set data_row [string is integer $row]
 
-    # Control-gate n-wells: the data columns with the left edge cell, the reference cell, and the
-    # replica cell with the right edge cell
-    rect nwell [expr {$data_left - $well_left}] $y [expr {$column_x(15) + 1.88 + $well_right}] [expr {$y + $well_top}]
-    rect nwell [expr {$column_x(ref) - $well_left}] $y [expr {$column_x(ref) + 1.88 + $well_right}] [expr {$y + $well_top}]
-    rect nwell [expr {$column_x(rep) - $well_left}] $y [expr {$column_x(right) + 1.88 + $well_right}] [expr {$y + $well_top}]
+    # Control-gate n-wells: the data columns with the edge and guard cells, the reference group and the
+    # replica group
+    rect nwell [expr {$data_left - $well_left}] $y [expr {$column_x(guard) + 1.88 + $well_right}] [expr {$y + $well_top}]
+    rect nwell [expr {$column_x(ref_left) - $well_left}] $y [expr {$column_x(ref_right) + 1.88 + $well_right}] [expr {$y + $well_top}]
+    rect nwell [expr {$column_x(rep_left) - $well_left}] $y [expr {$column_x(right) + 1.88 + $well_right}] [expr {$y + $well_top}]
 
     # Control-gate and source-line metal across the tie gap and the spacers
     rect m1 [expr {$column_x(7) + $cell_width}] [expr {$y + 1.47}] $column_x(8) [expr {$y + 1.77}]
     rect m1 [expr {$column_x(7) + $cell_width}] [expr {$y + 3.96}] $column_x(8) [expr {$y + 4.26}]
-    rect m1 $data_right [expr {$y + 3.96}] $column_x(ref) [expr {$y + 4.26}]
-    rect m1 [expr {$column_x(ref) + $cell_width}] [expr {$y + 3.96}] $column_x(rep) [expr {$y + 4.26}]
+    rect m1 $data_right [expr {$y + 3.96}] $column_x(ref_left) [expr {$y + 4.26}]
+    rect m1 [expr {$column_x(ref_right) + $cell_width}] [expr {$y + 3.96}] $column_x(rep_left) [expr {$y + 4.26}]
+
+    # Reference and replica wells out to their control-gate lines
+    rect m1 [expr {$reference_gate_x - 0.15}] [expr {$y + 1.47}] $column_x(ref_left) [expr {$y + 1.77}]
+    via via1 $reference_gate_x [expr {$y + 1.62}]
+    rect m1 [expr {$replica_gate_x - 0.15}] [expr {$y + 1.47}] $column_x(rep_left) [expr {$y + 1.77}]
+    via via1 $replica_gate_x [expr {$y + 1.62}]
 
     # Substrate ties in the p-type band between wells
     foreach tie $ties {
@@ -195,16 +186,17 @@ foreach row $rows {
     }
     rect m1 $left_tie [expr {$y + 5.56}] [expr {$data_left + 0.30}] [expr {$y + 5.86}]
 
-    # Edge cells drain into the VSS lines of their columns
-    via via1 [expr {$column_x(left) + 0.15}] [expr {$y + 5.71}]
-    via via1 [expr {$column_x(right) + 0.15}] [expr {$y + 5.71}]
+    # Dummy columns drain into VSS lines of their own, drawn as bitlines are
+    foreach name $dummy_columns {
+        via via1 [expr {$column_x($name) + 0.15}] [expr {$y + 5.71}]
+    }
 
-    # Data wordline, or the VSS gate line of the edge rows
+    # Data wordline with the left edge and guard cells, or the VSS gate line of the edge rows
     set wordline_y [expr {$y + 6.13}]
     set line_bottom [expr {$y + 5.93}]
     set line_top [expr {$y + 6.33}]
     if {$data_row} {
-        rect poly [expr {$left_tie - 0.80}] $line_bottom [expr {$column_x(15) + 0.79}] $line_top
+        rect poly [expr {$left_tie - 0.80}] $line_bottom [expr {$column_x(guard) + 0.79}] $line_top
         stack [expr {$left_tie - 0.62}] $wordline_y m1
         text WL$row metal1 [expr {$left_tie - 0.76}] $wordline_y
         rect m1 [expr {$left_tie - 0.80}] [expr {$y + 1.47}] $data_left [expr {$y + 1.77}]
@@ -212,44 +204,38 @@ foreach row $rows {
     } elseif {$row eq "dummy"} {
         rect poly $left_tie $line_bottom [expr {$column_x(left) + 0.79}] $line_top
         tie_gate [expr {$left_tie + 0.15}] $y
-        rect poly [expr {$column_x(0) + 0.34}] $line_bottom [expr {$column_x(15) + 3.07}] $line_top
+        rect poly [expr {$column_x(0) + 0.34}] $line_bottom [expr {$column_x(guard) + 3.07}] $line_top
     } else {
-        rect poly $left_tie $line_bottom [expr {$column_x(15) + 0.79}] $line_top
+        rect poly $left_tie $line_bottom [expr {$column_x(guard) + 0.79}] $line_top
         tie_gate [expr {$left_tie + 0.15}] $y
     }
 
-    # Reference, replica and right edge gates: a line of their own each, tied at a spacer or the edge
-    if {$row eq 0} {
-        rect poly [expr {$column_x(ref) - 1.17}] $line_bottom [expr {$column_x(ref) + 0.79}] $line_top
-        stack [expr {$column_x(ref) - 1.0}] $wordline_y
-    } elseif {$row eq "dummy"} {
-        rect poly [expr {$column_x(ref) + 0.34}] $line_bottom [expr {$rep_tie + 0.30}] $line_top
+    # Reference and replica groups: in row 15 a gate line each from a contact in the spacer, elsewhere
+    # gates tied to VSS at the next tie column on the right
+    if {$row eq $selected_row} {
+        rect poly [expr {$reference_tie + 0.80}] $line_bottom [expr {$column_x(ref_right) + 0.79}] $line_top
+        stack [expr {$reference_tie + 0.97}] $wordline_y
+        rect poly [expr {$replica_tie + 0.80}] $line_bottom [expr {$column_x(right) + 0.79}] $line_top
+        stack [expr {$replica_tie + 0.97}] $wordline_y
     } else {
-        rect poly $ref_tie $line_bottom [expr {$column_x(ref) + 0.79}] $line_top
-        tie_gate [expr {$ref_tie + 0.15}] $y
+        rect poly [expr {$column_x(ref_left) + 0.34}] $line_bottom [expr {$replica_tie + 0.30}] $line_top
+        tie_gate [expr {$replica_tie + 0.15}] $y
+        rect poly [expr {$column_x(rep_left) + 0.34}] $line_bottom [expr {$right_tie + 0.30}] $line_top
+        tie_gate [expr {$right_tie + 0.15}] $y
     }
-    if {$row eq 15} {
-        rect poly [expr {$column_x(rep) - 1.17}] $line_bottom [expr {$column_x(rep) + 0.79}] $line_top
-        stack [expr {$column_x(rep) - 1.0}] $wordline_y
-    } else {
-        rect poly $rep_tie $line_bottom [expr {$column_x(rep) + 0.79}] $line_top
-        tie_gate [expr {$rep_tie + 0.15}] $y
-    }
-    rect poly [expr {$column_x(right) + 0.34}] $line_bottom [expr {$right_tie + 0.30}] $line_top
-    tie_gate [expr {$right_tie + 0.15}] $y
 
-    # Bitline vias, rows 0 to 15 only; the edge columns are the first and the last
+    # Bitline vias, rows 0 to 15 only
     if {$data_row} {
-        foreach column [lrange $columns 1 end-1] {
-            via via1 [expr {[lindex $column 1] + 0.15}] [expr {$y + 5.71}]
+        foreach name $bitline_columns {
+            via via1 [expr {$column_x($name) + 0.15}] [expr {$y + 5.71}]
         }
     }
 
     # Edge and dummy rows: drains on VSS through the metal1 line over their bitline contacts
     if {!$data_row} {
         if {$row eq "dummy"} {
-            rect m1 $left_tie [expr {$y + 5.56}] [expr {$column_x(15) + 0.30}] [expr {$y + 5.86}]
-            rect m1 $column_x(ref) [expr {$y + 5.56}] [expr {$column_x(rep) + 0.30}] [expr {$y + 5.86}]
+            rect m1 $left_tie [expr {$y + 5.56}] [expr {$column_x(guard) + 0.30}] [expr {$y + 5.86}]
+            rect m1 $column_x(ref_left) [expr {$y + 5.56}] [expr {$column_x(right) + 0.30}] [expr {$y + 5.86}]
         } else {
             rect m1 $left_tie [expr {$y + 5.56}] [expr {$right_tie + 0.30}] [expr {$y + 5.86}]
         }
@@ -260,17 +246,12 @@ foreach row $rows {
         rect m1 $left_tie [expr {$y + 1.47}] $data_left [expr {$y + 1.77}]
         via via1 [expr {$left_tie + 0.15}] [expr {$y + 1.62}]
     }
-
-    # Reference and replica wells join their control-gate lines
-    via via1 [expr {$column_x(ref) + 1.26}] [expr {$y + 1.62}]
-    via via1 [expr {$column_x(rep) + 1.26}] [expr {$y + 1.62}]
 }
 
 # Vertical metal2: bitlines, VSS, source line, reference and replica control gates
 set bitline_top [expr {$row_y(0) + 5.91}]
-foreach column [lrange $columns 1 end-1] {
-    set name [lindex $column 0]
-    set x [lindex $column 1]
+foreach name $bitline_columns {
+    set x $column_x($name)
     rect m2 [expr {$x + 0.03}] 0 [expr {$x + 0.27}] $bitline_top
     switch -- $name {
         ref { set port RBL }
@@ -284,7 +265,9 @@ text VSS metal2 [expr {$left_tie + 0.15}] 0.2
 foreach tie [lrange $ties 1 end] {
     rect m2 [expr {$tie + 0.03}] 0 [expr {$tie + 0.27}] $array_top
 }
-rect m2 [expr {$column_x(right) + 0.03}] 0 [expr {$column_x(right) + 0.27}] $array_top
+foreach name [lrange $dummy_columns 1 end] {
+    rect m2 [expr {$column_x($name) + 0.03}] 0 [expr {$column_x($name) + 0.27}] $array_top
+}
 
 set source_x [expr {$right_tie + 0.75}]
 rect m2 [expr {$source_x - 0.12}] 0 [expr {$source_x + 0.12}] $array_top
@@ -295,17 +278,16 @@ foreach row $rows {
     via via1 $source_x [expr {$y + 4.11}]
 }
 
-foreach {column port} {ref RCG rep DCG} {
-    set x [expr {$column_x($column) + 1.26}]
+foreach {x port} [list $reference_gate_x RCG $replica_gate_x DCG] {
     rect m2 [expr {$x - 0.12}] 0 [expr {$x + 0.12}] $array_top
     text $port metal2 $x 0.2
 }
 
-# Dummy wordline: from the dummy row through the first spacer to the replica cell of row 15, and to the bottom edge
-set dummy_x [expr {$column_x(15) + 2.92}]
+# Dummy wordline: from the dummy row through both spacers to the replica group of row 15, and to the bottom edge
+set dummy_x [expr {$column_x(guard) + 2.92}]
 set dummy_y [expr {$row_y(dummy) + 6.13}]
-set replica_x [expr {$column_x(rep) - 1.0}]
-set replica_y [expr {$row_y(15) + 6.13}]
+set replica_x [expr {$replica_tie + 0.97}]
+set replica_y [expr {$row_y($selected_row) + 6.13}]
 stack $dummy_x $dummy_y
 rect m3 [expr {$dummy_x - 0.15}] [expr {$dummy_y - 0.15}] [expr {$replica_x + 0.15}] [expr {$dummy_y + 0.15}]
 rect m3 [expr {$replica_x - 0.15}] [expr {$dummy_y - 0.15}] [expr {$replica_x + 0.15}] [expr {$replica_y + 0.15}]
@@ -313,15 +295,13 @@ rect m3 [expr {$dummy_x - 0.15}] 0 [expr {$dummy_x + 0.15}] [expr {$dummy_y + 0.
 text DWL metal3 $dummy_x 0.2
 
 # Reference wordline: up to the top edge
-set reference_x [expr {$column_x(ref) - 1.0}]
-set reference_y [expr {$row_y(0) + 6.13}]
-rect m3 [expr {$reference_x - 0.15}] [expr {$reference_y - 0.15}] [expr {$reference_x + 0.15}] $array_top
+set reference_x [expr {$reference_tie + 0.97}]
+rect m3 [expr {$reference_x - 0.15}] [expr {$replica_y - 0.15}] [expr {$reference_x + 0.15}] $array_top
 text RWL metal3 $reference_x [expr {$array_top - 0.2}]
 
-# Dummy-row control gate: its n-well line through the first spacer to the replica control-gate line
-set gate_x [expr {$column_x(15) + 3.62}]
+# Dummy-row control gate: its n-well line into the first spacer, then on metal3 to the replica control-gate line
+set gate_x [expr {$column_x(guard) + 3.50}]
 set gate_y [expr {$row_y(dummy) + 1.62}]
-set replica_gate_x [expr {$column_x(rep) + 1.26}]
 rect m1 $data_right [expr {$gate_y - 0.15}] [expr {$gate_x + 0.18}] [expr {$gate_y + 0.15}]
 rect m2 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
 via via1 $gate_x $gate_y

@@ -4,6 +4,7 @@
 from pathlib import Path
 
 ROWS = COLUMNS = 16
+SELECTED_ROW = 15
 BITLINE_WIRE_FF = 8
 WORDLINE_WIRE_FF = 12
 CONTROL_GATE_WIRE_FF = 12
@@ -22,55 +23,53 @@ def lines():
         for c in range(COLUMNS):
             yield f"xr{r}c{c} BL{c} WL{r} CG{r} SL VSS fgcell"
 
-    yield "* reference column, only row 0 selected while awake"
+    yield f"* reference column, only row {SELECTED_ROW} selected while awake"
     for r in range(ROWS):
-        yield f"xref{r} RBL {'RWL' if r == 0 else 'VSS'} RCG SL VSS fgcell"
+        yield f"xref{r} RBL {'RWL' if r == SELECTED_ROW else 'VSS'} RCG SL VSS fgcell"
 
-    yield "* replica column, its last cell on the dummy wordline"
-    for r in range(ROWS - 1):
-        yield f"xrep{r} PBL VSS DCG SL VSS fgcell"
-    yield f"xrep{ROWS - 1} PBL DWL DCG SL VSS fgcell"
+    yield f"* replica column, its row {SELECTED_ROW} cell on the dummy wordline beside the reference cell"
+    for r in range(ROWS):
+        yield f"xrep{r} PBL {'DWL' if r == SELECTED_ROW else 'VSS'} DCG SL VSS fgcell"
 
-    yield "* dummy row below row 15, drains on VSS; with the replica's last cell DWL has 17 gates, as a wordline has"
+    yield "* dummy row below row 15, drains on VSS; DWL carries 20 select gates against 18 on a wordline"
     for c in range(COLUMNS):
         yield f"xdum{c} VSS DWL DCG SL VSS fgcell"
 
-    # Every edge cell drains into VSS. Those of the left column share the row's wordline and n-well, those
-    # of the edge rows sit in wells on VSS, and those beside or below the reference and replica columns
-    # share their control-gate lines.
-    yield "* edge cells"
-    for name, wordline, gate in edge_cells():
+    yield "* dummy and edge cells, drains on VSS"
+    for name, wordline, gate in dummy_cells():
         yield f"{name} VSS {wordline} {gate} SL VSS fgcell"
     yield ".ends"
 
-    yield ""
-    yield "* estimated wire loads of the array, for the level above while the array is simulated as a schematic"
-    yield ".subckt cell_array_wires " + " ".join(ports)
-    for net in [*bitlines, "RBL", "PBL"]:
-        yield f"cw_{net} {net} VSS {BITLINE_WIRE_FF}f"
-    for net in [*wordlines, "DWL", "RWL"]:
-        yield f"cw_{net} {net} VSS {WORDLINE_WIRE_FF}f"
-    for net in [*gates, "DCG", "RCG"]:
-        yield f"cw_{net} {net} VSS {CONTROL_GATE_WIRE_FF}f"
-    yield ".ends"
+
+# Columns of the reference and replica groups: the wordline that row 15 shares in each and the control gate
+GROUPS = {"ref_left": ("RWL", "RCG"), "ref": ("RWL", "RCG"), "ref_right": ("RWL", "RCG"),
+          "rep_left": ("DWL", "DCG"), "rep": ("DWL", "DCG"), "right": ("DWL", "DCG")}
 
 
-def edge_cells():
-    """(instance, wordline, control gate) of every cell around the array and beside the dummy row's data cells."""
+def dummy_cells():
+    """(instance, wordline, control gate) of every cell that drains into VSS, but the dummy row's data cells."""
+    # Each dummy beside a cell that is read takes that cell's wordline and control gate, so the cell sees
+    # neighbours that switch as a data cell's do. The rest of each column sits on VSS in its group's well.
+    for r in range(ROWS):
+        yield f"xleft{r}", f"WL{r}", f"CG{r}"
+        yield f"xguard{r}", f"WL{r}", f"CG{r}"
+        for column in ("ref_left", "ref_right", "rep_left", "right"):
+            wordline, gate = GROUPS[column]
+            yield f"x{column}{r}", wordline if r == SELECTED_ROW else "VSS", gate
+
+    # The dummy row's gate line runs on through its guard cell to a contact in the spacer.
+    yield "xdum_left", "VSS", "DCG"
+    yield "xdum_guard", "DWL", "DCG"
+    for column, (_, gate) in GROUPS.items():
+        yield f"xdum_{column}", "VSS", gate
+
     for row in ("top", "bottom"):
         yield f"x{row}_left", "VSS", "VSS"
         for c in range(COLUMNS):
             yield f"x{row}{c}", "VSS", "VSS"
-        yield f"xref_{row}", "VSS", "RCG"
-        yield f"xrep_{row}", "VSS", "DCG"
-        yield f"x{row}_right", "VSS", "DCG"
-    for r in range(ROWS):
-        yield f"xleft{r}", f"WL{r}", f"CG{r}"
-        yield f"xright{r}", "VSS", "DCG"
-    yield "xdum_left", "VSS", "DCG"
-    yield "xref_dummy", "VSS", "RCG"
-    yield "xrep_dummy", "VSS", "DCG"
-    yield "xdum_right", "VSS", "DCG"
+        yield f"x{row}_guard", "VSS", "VSS"
+        for column, (_, gate) in GROUPS.items():
+            yield f"x{row}_{column}", "VSS", gate
 
 
 def floating_gates():
@@ -79,12 +78,12 @@ def floating_gates():
         for c in range(COLUMNS):
             yield f"xr{r}c{c}.fg", ("data", r, c)
     for r in range(ROWS):
-        yield f"xref{r}.fg", ("reference" if r == 0 else "off", r, None)
+        yield f"xref{r}.fg", ("reference" if r == SELECTED_ROW else "off", r, None)
     for r in range(ROWS):
-        yield f"xrep{r}.fg", ("replica" if r == ROWS - 1 else "off", r, None)
+        yield f"xrep{r}.fg", ("replica" if r == SELECTED_ROW else "off", r, None)
     for c in range(COLUMNS):
         yield f"xdum{c}.fg", ("off", None, c)
-    for name, _, _ in edge_cells():
+    for name, _, _ in dummy_cells():
         yield f"{name}.fg", ("off", None, None)
 
 
