@@ -16,10 +16,11 @@ xbwl wl wl_in vdd vss sg13g2_buf_4
 xbcg cg pdb vdd vss sg13g2_buf_4
 xbias vclamp pd pdb vdd vss clamp_bias
 
-* Row 15 of the array: columns 13, 14 and 15 hold the erased, programmed and reference charges, and each is read
-* through an ammeter, a mux leg always on, a clamp and a diode load with its sink held off, as the reference line is.
-xarray vss vss vss vss vss vss vss vss vss vss vss vss vss bl_e bl_p bl_r vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss vss
+* Row 15 of the array: columns 13 and 14 hold the erased and programmed charges and the reference cell the
+* reference charge. Each is read through an ammeter, a mux leg always on, a clamp and a diode load with its sink
+* held off, as the reference line is. RWL rises with WL15 here, since it only has to be high at the measurement.
+xarray vss vss vss vss vss vss vss vss vss vss vss vss vss bl_e bl_p vss bl_r vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl vss wl
 + cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg vss vss cell_array
 vbl_e ble bl_e 0
 vbl_p blp bl_p 0
@@ -52,10 +53,10 @@ xclamps_r sns_r dls_r vclamp vdd vss pdb vdd vss bl_clamp
 vshape shape 0 pwl(0 0 0.5n 0 1.5n 1 9.5n 1 10.5n 0)
 rhold_e xarray.xr15c13_fg 0 1e15
 rhold_p xarray.xr15c14_fg 0 1e15
-rhold_r xarray.xr15c15_fg 0 1e15
+rhold_r xarray.xref15_fg 0 1e15
 bq_e 0 xarray.xr15c13_fg i = {q_erased} * v(shape) / 9n
 bq_p 0 xarray.xr15c14_fg i = {q_programmed} * v(shape) / 9n
-bq_r 0 xarray.xr15c15_fg i = {q_reference} * v(shape) / 9n
+bq_r 0 xarray.xref15_fg i = {q_reference} * v(shape) / 9n
 rholds_e xslice_e.fg 0 1e15
 rholds_p xslice_p.fg 0 1e15
 rholds_r xslice_r.fg 0 1e15
@@ -75,7 +76,7 @@ let slice_programmed_ua = i(vsls_p) * 1e6
 let slice_reference_ua = i(vsls_r) * 1e6
 let bl_erased_mv = v(bl_e) * 1e3
 let bl_reference_mv = v(bl_r) * 1e3
-let fg_reference_mv = v(xarray.xr15c15_fg) * 1e3
+let fg_reference_mv = v(xarray.xref15_fg) * 1e3
 let fg_slice_reference_mv = v(xslice_r.fg) * 1e3
 meas tran i_erased_ua find erased_ua at=55n
 meas tran i_programmed_ua find programmed_ua at=55n

@@ -198,7 +198,7 @@ def cycle(charges, reads=2):
 
 def window_holds():
     """Bench resistors on every floating gate of the array but the three that the window bench charges itself."""
-    charged = {"xr15c13.fg", "xr15c14.fg", "xr15c15.fg"}
+    charged = {"xr15c13.fg", "xr15c14.fg", f"xref{make_array.SELECTED_ROW}.fg"}
     gates = [make_array.extracted(name) for name, _ in make_array.floating_gates() if name not in charged]
     return [f"rh_{gate} xarray.{gate} 0 1e15" for gate in gates]
 

@@ -61,6 +61,15 @@ def main():
     found, values = search(start | {f"q_slice_{name[2:]}": value for name, value in start.items()})
     nudged = dict(found, q_reference=found["q_reference"] + 0.1e-15, q_slice_reference=found["q_slice_reference"] + 0.1e-15)
     moved = currents(nudged)
+
+    # The extracted array holds less charge per volt than the schematic cell (2.76 against 3.29 fF). Magic writes
+    # every device with pre_layout=0, and the kit's hv models then shorten the gate overlap (lov) and the charge
+    # length offset (dlq) and drop the outer fringe term (cfrw), which a layout extractor is expected to add back,
+    # but Magic adds only the wiring around the gate. In an AC run of one cell at tt with its gate at 1.0 V, near
+    # the reference cell's 1.02 V, the schematic cell gave 3.22 fF and the same devices at pre_layout=0 gave
+    # 2.24 fF (0.80 fF of the loss in the coupling pMOS, 0.18 fF in the read nMOS), and the extracted wiring adds
+    # 0.44 fF back. The extracted diffusion areas and perimeters change nothing, because the pMOS has its source,
+    # drain and well on the control gate and no junction of the read nMOS is the gate.
     per_volt = 0.1e-15 / ((moved["v_fg_reference_mv"] - values["v_fg_reference_mv"]) * 1e-3)
     slice_per_volt = 0.1e-15 / ((moved["v_fg_slice_reference_mv"] - values["v_fg_slice_reference_mv"]) * 1e-3)
     lines = [
