@@ -303,3 +303,26 @@ safe at every read; trtol 1 keeps the steps short enough there, and stays.
 
 The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took 2432, 2395 and 2392 time points for six
 reads, so slower bench edges save nothing either.
+
+Reference and replica cells without matching neighbours
+-------------------------------------------------------
+
+The first drawn array placed the reference cell in row 0 and the replica cell in row 15, 97 um apart, each
+in a column of its own behind a 4.70 um spacer. The reference cell had no neighbour in its 2.88 um well
+island, the replica had one, and the RCG and DCG Metal2 lines ran straight over both floating gates. The
+extracted netlist gave the reference floating gate 0.246 fF to RCG and the replica's 0.251 fF to DCG,
+against 0.218 fF from an interior data cell to its own control gate (12.6% and 15.3% more). The window
+bench found the reference charge on data cell xr15c15, so the reference cell in the macro ran above its
+target: with that charge it carried 10.32 uA at tt against 10.00 uA on the data cell.
+
+The reference and replica cells now sit side by side in row 15, each between two dummy cells in its own
+well, and RCG and DCG run in the spacers. A guard column closes the data block right of column 15. The
+extracted couplings match the data cells within 0.04% (rows reference_gate_coupling and
+replica_gate_coupling), and the window bench finds the reference charge on the reference cell itself.
+Access at ss rose from 4.882 to 4.988 ns (access bench, extracted array). Probed on the same bench, the
+wordline and DWL moved by 3 ps and SAE by 72 ps, because the reference and replica currents are no longer
+raised by the extra coupling (RSN sat 3.3 mV higher before each read).
+
+A first version put all three cells of the replica group on DWL, so DWL carried 20 select gates against 18 on
+a wordline. The two leftmost dummy-row cells now sit on VSS instead, which brought access at ss from 5.003
+to 4.988 ns.

@@ -202,9 +202,9 @@ foreach row $rows {
         rect m1 [expr {$left_tie - 0.80}] [expr {$y + 1.47}] $data_left [expr {$y + 1.77}]
         text CG$row metal1 [expr {$left_tie - 0.62}] [expr {$y + 1.62}]
     } elseif {$row eq "dummy"} {
-        rect poly $left_tie $line_bottom [expr {$column_x(left) + 0.79}] $line_top
+        rect poly $left_tie $line_bottom [expr {$column_x(1) + 0.79}] $line_top
         tie_gate [expr {$left_tie + 0.15}] $y
-        rect poly [expr {$column_x(0) + 0.34}] $line_bottom [expr {$column_x(guard) + 3.07}] $line_top
+        rect poly [expr {$column_x(2) + 0.34}] $line_bottom [expr {$column_x(guard) + 3.07}] $line_top
     } else {
         rect poly $left_tie $line_bottom [expr {$column_x(guard) + 0.79}] $line_top
         tie_gate [expr {$left_tie + 0.15}] $y

@@ -31,9 +31,11 @@ def lines():
     for r in range(ROWS):
         yield f"xrep{r} PBL {'DWL' if r == SELECTED_ROW else 'VSS'} DCG SL VSS fgcell"
 
-    yield "* dummy row below row 15, drains on VSS; DWL carries 20 select gates against 18 on a wordline"
+    # The replica group puts three select gates on DWL, so two cells of the dummy row sit on VSS instead and DWL
+    # carries 18, as a wordline does with its edge and guard cells.
+    yield "* dummy row below row 15, drains on VSS"
     for c in range(COLUMNS):
-        yield f"xdum{c} VSS DWL DCG SL VSS fgcell"
+        yield f"xdum{c} VSS {'VSS' if c < 2 else 'DWL'} DCG SL VSS fgcell"
 
     yield "* dummy and edge cells, drains on VSS"
     for name, wordline, gate in dummy_cells():

@@ -59,7 +59,7 @@ def test_select_gates_on_each_line():
     gates = Counter(nets[1] for nets in cells().values())
     for row in range(16):
         assert gates[f"WL{row}"] == 18
-    assert gates["DWL"] == 20
+    assert gates["DWL"] == 18
     assert gates["RWL"] == 3
 
 
