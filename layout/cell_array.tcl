@@ -202,6 +202,7 @@ foreach row $rows {
         rect m1 [expr {$left_tie - 0.80}] [expr {$y + 1.47}] $data_left [expr {$y + 1.77}]
         text CG$row metal1 [expr {$left_tie - 0.62}] [expr {$y + 1.62}]
     } elseif {$row eq "dummy"} {
+        # The dummy row's cells in columns 0 and 1 sit on VSS, so DWL carries 18 select gates, as a wordline does.
         rect poly $left_tie $line_bottom [expr {$column_x(1) + 0.79}] $line_top
         tie_gate [expr {$left_tie + 0.15}] $y
         rect poly [expr {$column_x(2) + 0.34}] $line_bottom [expr {$column_x(guard) + 3.07}] $line_top
