@@ -1,10 +1,11 @@
 // Power-up autoload of the agofloat macro.
 //
-// After start, the sequencer wakes the macro (mem_pd low) for WAKE_CYCLES, then reads the 64 addresses in order.
-// Each read holds mem_clk low for PRECHARGE_CYCLES and high for SENSE_CYCLES, and mem_q is captured at the clock
-// edge that ends the sense phase, where it is passed on with its address for one cycle. The address comes from a
-// falling-edge register in the middle of the precharge phase, so it is stable for half a clock period either side
-// of every mem_clk edge. After the last word, done is raised and the macro is powered down again.
+// A rising edge of start wakes the macro for WAKE_CYCLES, then the 64 addresses are read in order and each word is
+// passed on with its address for one cycle, after which done is raised and the macro powered down. start held high
+// gives one load, and start already high at reset release gives none until it falls and rises again. Each read
+// holds mem_clk low for PRECHARGE_CYCLES and high for SENSE_CYCLES, and mem_q is captured at the clock edge that
+// ends the sense phase. The address comes from a falling-edge register in the middle of the precharge phase, so it
+// is stable for half a clock period either side of every mem_clk edge.
 `timescale 1ns / 1ps
 
 module autoload_sequencer #(
@@ -35,6 +36,19 @@ module autoload_sequencer #(
     state_t state;
     logic [COUNT_BITS-1:0] count;
     logic [5:0] address;
+    logic start_previous;
+    logic start_rise;
+
+    // start edge
+    assign start_rise = start && !start_previous;
+
+    // Reset to 1, so that the reset release changes no register whose change matters.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_previous <= 1'b1;
+        else
+            start_previous <= start;
+    end
 
     // phase sequencing
     always_ff @(posedge clk or negedge rst_n) begin
@@ -52,7 +66,7 @@ module autoload_sequencer #(
             load_valid <= 1'b0;
             case (state)
                 IDLE: begin
-                    if (start) begin
+                    if (start_rise) begin
                         state <= WAKE;
                         count <= '0;
                         address <= '0;

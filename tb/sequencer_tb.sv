@@ -253,7 +253,9 @@ module sequencer_tb #(
     parameter CASES = "tests/cases/sequencer"
 );
 
-    localparam int LOADS = 2;
+    localparam int LOADS = 3;
+    // longer than the wake-up and several reads
+    localparam int HOLD_CYCLES = 300;
     // A load takes 50 wake-up cycles and 128 read cycles.
     localparam int LOAD_LIMIT_CYCLES = 1000;
 
@@ -320,9 +322,19 @@ module sequencer_tb #(
         wait_done(1);
         repeat (20) @(negedge clk);
 
-        // a new load after done
-        pulse_start(1);
+        // start held high past done gives one load only
+        @(negedge clk) start = 1'b1;
+        @(negedge clk);
         wait_done(2);
+        repeat (HOLD_CYCLES) @(negedge clk);
+        if (done !== '1)
+            fail($sformatf("start held high: done %b after %0d more cycles", done, HOLD_CYCLES));
+        start = 1'b0;
+        repeat (20) @(negedge clk);
+
+        // a new rising edge after done
+        pulse_start(1);
+        wait_done(3);
         repeat (20) @(negedge clk);
 
         // per-lane checks at the end
