@@ -30,6 +30,12 @@ WORST_SLACK = re.compile(rf"^worst slack (max|min) ({NUMBER})\s*$", re.MULTILINE
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", re.MULTILINE)
 ANTENNA_PINS = re.compile(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.\s*$", re.MULTILINE)
 TROUBLE = re.compile(r"^.*\b(?:Warning|Error|ERROR|WARNING)\b.*$", re.MULTILINE)
+CHECK_TYPES_BEGIN = "check types begin"
+CHECK_TYPES_END = "check types end"
+CHECK_SECTIONS = {"max slew": ("slew", "Slew"), "max capacitance": ("capacitance", "Cap"),
+                  "max fanout": ("fanout", "Fanout")}
+CHECK_ROW = re.compile(rf"^\S+\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)$")
+DASHES = re.compile(r"^-{20,}$")
 
 
 class FlowError(Exception):
@@ -64,6 +70,48 @@ def route_violations(log_text, drc_text):
     return final
 
 
+def check_type_violations(log_text):
+    """Slew, capacitance and fanout violators listed by report_check_types -violators between its markers."""
+    lines = log_text.splitlines()
+    begins = [index for index, line in enumerate(lines) if line.strip() == CHECK_TYPES_BEGIN]
+    ends = [index for index, line in enumerate(lines) if line.strip() == CHECK_TYPES_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise FlowError("timing log lacks exactly one report_check_types between its markers")
+
+    counts = {kind: 0 for kind, _ in CHECK_SECTIONS.values()}
+    seen = set()
+    section = None
+    expect_header = False
+    for line in lines[begins[0] + 1:ends[0]]:
+        text = line.strip()
+        if not text:
+            continue
+        if text in CHECK_SECTIONS:
+            if section is not None and counts[CHECK_SECTIONS[section][0]] == 0:
+                raise FlowError(f"report_check_types section '{section}' lists no violator")
+            if text in seen:
+                raise FlowError(f"report_check_types lists '{text}' twice")
+            seen.add(text)
+            section = text
+            expect_header = True
+            continue
+        if section is None:
+            raise FlowError(f"unreadable line before any report_check_types section: '{text}'")
+        if expect_header:
+            if text.split() != ["Pin", "Limit", CHECK_SECTIONS[section][1], "Slack"]:
+                raise FlowError(f"unreadable header of report_check_types section '{section}': '{text}'")
+            expect_header = False
+            continue
+        if DASHES.match(text):
+            continue
+        if not CHECK_ROW.match(text):
+            raise FlowError(f"unreadable line in report_check_types section '{section}': '{text}'")
+        counts[CHECK_SECTIONS[section][0]] += 1
+    if section is not None and counts[CHECK_SECTIONS[section][0]] == 0:
+        raise FlowError(f"report_check_types section '{section}' lists no violator")
+    return counts
+
+
 def corner_figures(log_text):
     """Setup and hold slack and antenna counts from one corner_timing.tcl log."""
     trouble = TROUBLE.findall(log_text)
@@ -83,7 +131,9 @@ def corner_figures(log_text):
     pins = ANTENNA_PINS.findall(log_text)
     if len(nets) != 1 or len(pins) != 1:
         raise FlowError("timing log lacks exactly one antenna summary")
-    return {"setup": slacks["max"], "hold": slacks["min"], "antenna_nets": int(nets[0]), "antenna_pins": int(pins[0])}
+    checks = check_type_violations(log_text)
+    return {"setup": slacks["max"], "hold": slacks["min"], "antenna_nets": int(nets[0]), "antenna_pins": int(pins[0]),
+            "check_types": sum(checks.values())}
 
 
 def figures(route_log, drc_report, corner_logs):
@@ -92,10 +142,12 @@ def figures(route_log, drc_report, corner_logs):
     if not corners:
         raise FlowError("no corner timed")
 
-    # Antenna nets count as routing violations
+    # Antenna nets and slew, capacitance and fanout violators count as routing violations
     antennas = max(corner["antenna_nets"] for corner in corners)
+    check_types = max(corner["check_types"] for corner in corners)
     return {
-        "route_violations": drc + antennas,
+        "route_violations": drc + antennas + check_types,
+        "check_type_violations": check_types,
         "setup_slack_ns": min(corner["setup"] for corner in corners),
         "hold_slack_ns": min(corner["hold"] for corner in corners),
     }
@@ -198,6 +250,7 @@ def main(argv=None):
         return 1
 
     print(f"route_violations = {values['route_violations']}")
+    print(f"check_type_violations = {values['check_type_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.3f}")
     return 0

@@ -36,18 +36,81 @@ def test_clean_route_with_empty_report():
 
 def test_corner_figures():
     slow = sequencer_flow.corner_figures(case_text("slow.log"))
-    assert slow == {"setup": 0.697, "hold": 0.131, "antenna_nets": 0, "antenna_pins": 0}
+    assert slow == {"setup": 0.697, "hold": 0.131, "antenna_nets": 0, "antenna_pins": 0, "check_types": 0}
     fast = sequencer_flow.corner_figures(case_text("fast.log"))
-    assert fast == {"setup": 0.768, "hold": -0.042, "antenna_nets": 1, "antenna_pins": 2}
+    assert fast == {"setup": 0.768, "hold": -0.042, "antenna_nets": 1, "antenna_pins": 2, "check_types": 6}
 
 
-def test_figures_take_worst_corner_and_add_antennas():
+def test_figures_take_worst_corner_and_add_antennas_and_check_types():
     values = sequencer_flow.figures(CASES / "route.log", CASES / "route_drc.rpt",
                                     [CASES / "slow.log", CASES / "fast.log"])
-    assert values == {"route_violations": 3, "setup_slack_ns": 0.697, "hold_slack_ns": -0.042}
+    assert values == {"route_violations": 9, "check_type_violations": 6, "setup_slack_ns": 0.697,
+                      "hold_slack_ns": -0.042}
+
+
+def test_check_types_by_kind():
+    counts = sequencer_flow.check_type_violations(case_text("fast.log"))
+    assert counts == {"slew": 2, "capacitance": 3, "fanout": 1}
+    assert sequencer_flow.check_type_violations(case_text("slow.log")) == {"slew": 0, "capacitance": 0, "fanout": 0}
+
+
+@pytest.mark.parametrize("order", ["slow_first", "fast_first"])
+def test_check_types_worst_corner_in_both_orders(tmp_path, order):
+    # slow lists one slew violator, fast six violators of all kinds
+    slow_text = case_text("slow.log").replace("check types begin\n", SLEW_SECTION)
+    slow = write(tmp_path, "slow.log", slow_text)
+    paths = [slow, CASES / "fast.log"] if order == "slow_first" else [CASES / "fast.log", slow]
+    values = sequencer_flow.figures(CASES / "route.log", CASES / "route_drc.rpt", paths)
+    assert values["check_type_violations"] == 6
+    assert values["route_violations"] == 9
+    only_slow = sequencer_flow.figures(CASES / "route.log", CASES / "route_drc.rpt", [slow])
+    assert only_slow["check_type_violations"] == 1
+    assert only_slow["route_violations"] == 3
 
 
 # Reports that must fail
+
+SLEW_SECTION = """check types begin
+max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+mem_clk                                 0.25    0.34   -0.09 (VIOLATED)
+"""
+
+
+def replace_once(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("check types end\n", ""), "between its markers"),
+    (lambda text: text.replace("check types begin\n", ""), "between its markers"),
+    (lambda text: text + "check types begin\ncheck types end\n", "between its markers"),
+    (lambda text: replace_once(text, "-0.13 (VIOLATED)", "-0.13 (VIOLATED) 2"), "unreadable line"),
+    (lambda text: replace_once(text, "_235_/B                                 1.50",
+                               "_235_/B                                 1.5.0"), "unreadable line"),
+    (lambda text: replace_once(text, "Limit Fanout  Slack", "Limit Cap Slack"), "unreadable header"),
+    (lambda text: replace_once(text, "max fanout\n", "max fanout\n\nmax fanout\n"), "lists no violator"),
+    (lambda text: replace_once(text, "max slew\n", "max slew\nmax slew\n"), "lists no violator"),
+    (lambda text: replace_once(text, "check types begin\nmax slew\n", "check types begin\n"), "before any"),
+    (lambda text: text.replace("_133_/Y                                 0.30    0.36   -0.06 (VIOLATED)\n\n"
+                               "clkbuf_0_clk/X                          0.30    0.35   -0.05 (VIOLATED)\n\n"
+                               "_141_/Y                                 0.30    0.31   -0.01 (VIOLATED)\n", ""),
+     "lists no violator"),
+], ids=["no_end", "no_begin", "twice", "trailing_field", "garbled_number", "wrong_header", "empty_section",
+        "repeated_section", "row_outside_section", "empty_last_section"])
+def test_garbled_check_types(change, message):
+    with pytest.raises(FlowError, match=message):
+        sequencer_flow.corner_figures(change(case_text("fast.log")))
+
+
+def test_repeated_check_type_section():
+    text = replace_once(case_text("fast.log"), "check types end", SLEW_SECTION.replace("check types begin\n", "")
+                        + "check types end")
+    with pytest.raises(FlowError, match="lists 'max slew' twice"):
+        sequencer_flow.check_type_violations(text)
 
 def test_missing_report(tmp_path):
     with pytest.raises(FlowError, match="missing report"):
