@@ -9,10 +9,11 @@
 .control
 set noprogress
 option method=gear reltol=1e-3 vntol=1e-4
-save v(clk) v(q0) v(q1) v(q2) v(q3)
+save v(pd)
 run
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+rusage accept rejected traniter
+
+* the words that the sequencer passed on, judged by scripts/readout.py
+eprvcd sys load_valid load_a5 load_a4 load_a3 load_a2 load_a1 load_a0 load_d3 load_d2 load_d1 load_d0 done > captured.vcd
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Read words and access times of the macro from an ngspice wrdata transient."""
+"""Read words and access times of the macro from an ngspice wrdata transient, or the words that the sequencer
+passed on from an ngspice VCD of its event nodes."""
 
 import argparse
 import math
@@ -321,6 +322,197 @@ def void(reasons: list[str], bit_errors: int) -> list[str]:
     return [f"bit_errors = {bit_errors}", "access_void = 1"] + [f"reason: {reason}" for reason in reasons]
 
 
+# Words passed on by the sequencer
+
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+VCD_LEVELS = {"0": 0, "1": 1, "x": None, "z": None}
+CLOCK = "sys"
+VALID = "load_valid"
+ADDRESS_BITS = 6
+ADDRESS = tuple(f"load_a{bit}" for bit in range(ADDRESS_BITS))
+DATA = tuple(f"load_d{bit}" for bit in range(BITS))
+
+
+@dataclass
+class Events:
+    source: Path
+    changes: dict[str, list[tuple[float, int | None]]]
+
+    def level_before(self, name: str, instant: float) -> int | None:
+        """The level that a register clocked at instant would take."""
+        level = None
+        for time, value in self.changes[name]:
+            if time >= instant:
+                break
+            level = value
+        return level
+
+
+@dataclass
+class Captured:
+    time: float
+    address: int | None
+    data: list[int | None]
+
+
+@dataclass
+class Judgement:
+    rows: list[str]
+    bit_errors: int
+    missing: list[int]
+    duplicated: int
+    out_of_order: int
+    strays: int
+
+
+def load_events(path, names) -> Events:
+    """One-bit event nodes from an ngspice VCD (eprvcd). A missing or repeated node or an unreadable line fails."""
+    source = Path(path)
+    text = read_text(source, "VCD")
+    tokens = text.split()
+    scale = None
+    identifiers = {}
+    index = 0
+
+    # Header
+    while True:
+        if index >= len(tokens):
+            raise ReadoutError(f"{source}: no $enddefinitions")
+        token = tokens[index]
+        if token == "$enddefinitions":
+            index += 2
+            break
+        if not token.startswith("$"):
+            raise ReadoutError(f"{source}: unexpected '{token}' in the header")
+        try:
+            end = tokens.index("$end", index)
+        except ValueError:
+            raise ReadoutError(f"{source}: {token} without $end") from None
+        fields = tokens[index + 1:end]
+        if token == "$timescale":
+            match = re.fullmatch(r"(1|10|100)\s*([munpf]?s)", "".join(fields))
+            if not match:
+                raise ReadoutError(f"{source}: unreadable timescale '{' '.join(fields)}'")
+            scale = int(match.group(1)) * VCD_UNITS[match.group(2)]
+        elif token == "$var":
+            if len(fields) != 4 or fields[1] != "1":
+                raise ReadoutError(f"{source}: only one-bit variables are read, found '{' '.join(fields)}'")
+            name = fields[3]
+            if name in identifiers.values():
+                raise ReadoutError(f"{source}: {name} is declared twice")
+            identifiers[fields[2]] = name
+        index = end + 1
+    if scale is None:
+        raise ReadoutError(f"{source}: no $timescale")
+    if missing := [name for name in names if name not in identifiers.values()]:
+        raise ReadoutError(f"{source}: no variable for {', '.join(missing)}")
+
+    # Value changes
+    changes = {name: [] for name in identifiers.values()}
+    time = None
+    for token in tokens[index:]:
+        if token in ("$dumpvars", "$end"):
+            continue
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise ReadoutError(f"{source}: unreadable time '{token}'")
+            instant = int(token[1:]) * scale
+            if time is not None and instant < time:
+                raise ReadoutError(f"{source}: time goes backwards at '{token}'")
+            time = instant
+            continue
+        level, identifier = token[0].lower(), token[1:]
+        if level not in VCD_LEVELS or identifier not in identifiers:
+            raise ReadoutError(f"{source}: unreadable value change '{token}'")
+        changes[identifiers[identifier]].append((0.0 if time is None else time, VCD_LEVELS[level]))
+    if time is None:
+        raise ReadoutError(f"{source}: no value changes")
+    return Events(source, {name: changes[name] for name in names})
+
+
+def bits_value(bits: list[int | None]) -> int | None:
+    if None in bits:
+        return None
+    return sum(value << bit for bit, value in enumerate(bits))
+
+
+def captured_words(events: Events) -> list[Captured]:
+    """The words that the sensor's registers take: load_addr and load_data at each rising clock edge with load_valid high."""
+    clock = events.changes[CLOCK]
+    rises = [time for (time, value), (_, before) in zip(clock[1:], clock) if before == 0 and value == 1]
+    if not rises:
+        raise ReadoutError(f"{events.source}: {CLOCK} never rises")
+    words = []
+    for rise in rises:
+        valid = events.level_before(VALID, rise)
+        if valid == 0:
+            continue
+        address = [events.level_before(name, rise) for name in ADDRESS]
+        data = [events.level_before(name, rise) for name in DATA]
+        # an unknown load_valid is taken as a word, so that it fails by its address
+        words.append(Captured(rise, bits_value(address) if valid == 1 else None, data))
+    return words
+
+
+def judge_captured(words: list[Captured], expected: list[int]) -> Judgement:
+    """Every address exactly once and in order, each word against the image at its own address.
+
+    A stray, duplicated, out-of-order or missing word counts as BITS bit errors, on top of the bits that it reads wrong.
+    """
+    if not words:
+        raise ReadoutError("the sequencer passed on no words")
+    rows = []
+    seen = set()
+    previous = None
+    errors = duplicated = out_of_order = strays = 0
+    for number, word in enumerate(words):
+        data = "x" if bits_value(word.data) is None else format(bits_value(word.data), "x")
+        if word.address is None or word.address >= len(expected):
+            strays += 1
+            errors += BITS
+            rows.append(f"word {number} address {word.address if word.address is not None else 'x'} data {data} "
+                        f"expected - (no such address)")
+            continue
+        wanted = expected[word.address]
+        notes = []
+        if word.address in seen:
+            duplicated += 1
+            errors += BITS
+            notes.append("duplicated")
+        else:
+            seen.add(word.address)
+            errors += sum(word.data[bit] != (wanted >> bit) & 1 for bit in range(BITS))
+            if word.address != (0 if previous is None else previous + 1):
+                out_of_order += 1
+                errors += BITS
+                notes.append("out of order")
+        previous = word.address
+        rows.append(f"word {number} address {word.address} data {data} expected {wanted:x}"
+                    + "".join(f" ({note})" for note in notes))
+    missing = [address for address in range(len(expected)) if address not in seen]
+    errors += BITS * len(missing)
+    return Judgement(rows, errors, missing, duplicated, out_of_order, strays)
+
+
+def captured_report(events: Events, expected: list[int]) -> list[str]:
+    words = captured_words(events)
+    judgement = judge_captured(words, expected)
+    lines = list(judgement.rows)
+    problems = []
+    if judgement.missing:
+        count = len(judgement.missing)
+        problems.append(f"{count} address{'' if count == 1 else 'es'} never passed on, first {judgement.missing[0]}")
+    for count, what in ((judgement.duplicated, "duplicated word"), (judgement.out_of_order, "word out of order"),
+                        (judgement.strays, "word with no valid address")):
+        if count:
+            problems.append(plural(count, what))
+    if problems:
+        lines.append(f"note: {', '.join(problems)}, {BITS} bit errors each")
+    lines.append(f"bit_errors = {judgement.bit_errors}")
+    lines.append(f"words_captured = {len(words)}")
+    return lines
+
+
 # Command line
 
 def parse_arguments(argv: list[str] | None) -> argparse.Namespace:
@@ -334,10 +526,16 @@ def parse_arguments(argv: list[str] | None) -> argparse.Namespace:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("words", parents=[common], help="sampled words and bit errors")
     commands.add_parser("access", parents=[common], help="slowest access time of the toggled bits")
+    passed_on = commands.add_parser("captured", help="words passed on by the sequencer, against the image")
+    passed_on.add_argument("vcd", type=Path, help="VCD of the sequencer's event nodes (ngspice eprvcd)")
+    passed_on.add_argument("expected", type=Path, help="one hex word (Q3..Q0) per address, from address 0")
     return parser.parse_args(argv)
 
 
 def run(arguments: argparse.Namespace) -> list[str]:
+    if arguments.command == "captured":
+        events = load_events(arguments.vcd, (CLOCK, VALID) + ADDRESS + DATA)
+        return captured_report(events, load_expected(arguments.expected))
     if not math.isfinite(arguments.vdd) or arguments.vdd <= 0:
         raise ReadoutError(f"--vdd must be a positive voltage, got {arguments.vdd}")
     if arguments.skip < 0:

@@ -157,7 +157,8 @@ def write(path, lines, words=None):
 def sequencer_sources():
     """System clock, reset and start of the autoload sequencer, and the time of the last CLK fall it gives.
 
-    The sequencer reads the 64 addresses in order, one every two clock periods, after its wake-up cycles.
+    The sequencer reads the 64 addresses in order, one every two clock periods, after its wake-up cycles. The sensor
+    side takes each word at the clock edge after it, so the last word needs one more period.
     """
     if START_NS <= CHARGE_NS:
         raise StimulusError(f"start at {START_NS} ns comes before the charge pulses end at {CHARGE_NS} ns")
@@ -167,8 +168,8 @@ def sequencer_sources():
         raise StimulusError(f"the sequencer wakes the macro for {first_rise - pd_fall} ns, less than {WAKE_NS} ns")
     last_fall = first_rise + 2 * SYSTEM_PERIOD_NS * (WORDS - 1) + SYSTEM_PERIOD_NS
 
-    # The clock stays a pulse source. A d_osc clock saves its breakpoints, but the Icarus shim then reported time
-    # reversals after steps that ngspice took back, and ngspice's error lines void the run.
+    # The clock stays a pulse source. A d_osc or d_source clock saves time points, but the Icarus shim then reported
+    # time reversals after steps that ngspice took back, and ngspice's error lines void the run.
     high = SYSTEM_PERIOD_NS / 2 - EDGE_NS
     lines = [f"vsys_in sys_in 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {high}n {SYSTEM_PERIOD_NS}n)",
              f"vrst_in rst_in 0 pwl({pwl([(RESET_RELEASE_NS, 1)])})",
@@ -181,7 +182,7 @@ def wakeup(charges):
     image = seeded_image("wakeup-image-v1")
     sources, last_fall = sequencer_sources()
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges, "wakeup-spread-v1")) + sources
-    lines.append(tran(last_fall + 2.0))
+    lines.append(tran(last_fall + SYSTEM_PERIOD_NS + 2.0))
     return lines, [word(image, address) for address in range(WORDS)]
 
 
