@@ -303,3 +303,72 @@ safe at every read; trtol 1 keeps the steps short enough there, and stays.
 
 The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took 2432, 2395 and 2392 time points for six
 reads, so slower bench edges save nothing either.
+
+A sequencer that started again while start stayed high
+------------------------------------------------------
+
+The sequencer left IDLE whenever start was high, so a start held high began a new load after every done
+(12 loads in 20 us). It now acts on a rising edge of start seen on clk. The edge register resets to 1, so
+start already high at reset release gives no load until it falls and rises again, and the release changes
+no register whose change matters. The testbench holds start high through a whole load and 300 cycles after
+done, then raises it again and expects exactly three loads. The sequencer as it was fails that test with
+four loads started and done still high.
+
+Capture margin taken on trust
+-----------------------------
+
+The constraints set mem_q valid 9.0 ns after the clk edge, on the assumption that mem_clk left the block
+within 1.0 ns of that edge (0.88 ns at the slow corner on the routed block), and no check held that
+assumption. The flow script also printed report_check_types without reading it. mem_clk is now a
+generated clock on its port, divided by two from clk, so the tool works out its latency through the tree,
+its register and the port buffer at each corner (1.09 ns at the slow corner with a 0.05 pF port load). mem_q
+is valid 8.3 ns after it: the specification's 8 ns access and 0.15 ns for each wire between the sequencer
+and the macro. The address window is checked against the same clock, 1 ns before its rise and 1 ns after
+its fall. The flow script counts the slew, capacitance and fanout violators that report_check_types lists,
+between two markers that the timing script prints, as routing violations.
+
+The first try set the hold bound of mem_addr with ``set_output_delay -clock_fall -min`` after the setup
+bound on the rising edge. Without ``-add_delay`` the second command replaced the first, and a query
+through mem_addr found no setup path at all. Both bounds are now checked (3.96 ns setup and 3.85 ns hold
+at the slow corner, routed).
+
+A file-driven digital clock for the sequencer
+---------------------------------------------
+
+The wake-up bench's 100 MHz clock is a pulse source that only feeds an input bridge, and each of its edges
+costs time points. We tried a d_source clock instead, with reset and start from the same file. Each run
+below was the wake-up bench cut at 620 ns (the 500 ns wake-up and four reads) at tt, through signoff sim,
+with ngspice's own counts of time points:
+
+==========================================  ========  ========  ====================================
+Clock of the sequencer                      accepted  rejected  result
+==========================================  ========  ========  ====================================
+pulse source through an input bridge        5083      1441      completed, four words right
+d_source                                    3780      1471      14 time reversal errors
+d_source, a spare event before each edge    3780      1471      the same 14 errors at the same times
+d_source, PWL breakpoints at each edge      5057      1393      completed, no error
+==========================================  ========  ========  ====================================
+
+The spare event was a fourth d_source output, left unconnected, that toggled 20 ps before each edge. The
+breakpoints came from a bench PWL source on a resistor of its own, with corners 5 ps before and 95 ps
+after each edge.
+The errors ("time reversal in Icarus Shim VPI") came at clock edges that move the macro's CLK or
+address (540, 560, 580 and 585 ns on). XSPICE handles every event that falls inside the next analog step before it solves that step, so d_cosim had
+advanced Icarus to the edge. When ngspice then rejected the step and backed up to 539.3 ns, Icarus could
+not follow. A spare event just before each edge changed nothing, because it fell inside the same step.
+The pulse source puts breakpoints at both ends of its 0.1 ns ramp, so the step that carries the input
+bridge across its threshold is short and is seldom rejected. Breakpoints around the d_source edges
+stopped the errors as well, but they cost as many time points as the pulse source, so the bench keeps the
+pulse source and its input bridge.
+
+The wake-up rows judged Q, not the captured words
+-------------------------------------------------
+
+The wake-up bench read Q at each fall of the macro's CLK, which is not what the sensor receives. It now
+dumps the sequencer's event nodes (sys, load_valid, load_addr and load_data) with ngspice's eprvcd after
+the run, which adds no analog time points, and scripts/readout.py takes a word at every rising sys edge
+with load_valid high, from the values just before the edge, as a register would. Each word is compared
+with the seeded image at its own address, and a word with no valid address, a duplicate, a word out of
+order or an address never passed on counts as four bit errors. A run that passes on no words fails. The
+run now ends one clock period later, at 1812 ns, so that the last word is taken. Q's waves are no longer
+saved, since no figure reads them.
