@@ -8,6 +8,9 @@
 
 .control
 set noprogress
+* ngspice drops trtol to 1 beside XSPICE unless told, and 6 is the largest xtrtol whose 64-read runs
+* completed at every corner (7 stopped at tt).
+set xtrtol=6
 option method=gear reltol=1e-3 vntol=1e-4
 save v(pd)
 run

@@ -372,3 +372,32 @@ with the seeded image at its own address, and a word with no valid address, a du
 order or an address never passed on counts as four bit errors. A run that passes on no words fails. The
 run now ends one clock period later, at 1812 ns, so that the last word is taken. Q's waves are no longer
 saved, since no figure reads them.
+
+Truncation beside the sequencer's XSPICE instances
+--------------------------------------------------
+
+ngspice lowers trtol to 1 for the whole circuit when XSPICE instances are present, which doubled the
+wake-up bench's cost, and ``set xtrtol=7`` stopped a 64-read run at tt (above). We looked for the largest
+xtrtol whose 64-read runs complete at all five corners. xtrtol 4, 5 and 6 were run together at tt, where 7
+had stopped, and 6 then at the other four corners. Every run is the wake-up bench as committed (the words
+that the sequencer passed on, 1812 ns) through signoff sim on one thread. The CPU time is the user time
+of signoff sim from ``/usr/bin/time -v``, which includes a few seconds of extracting the array, and the
+time points are ngspice's own counts (rusage).
+
+======  ======  ============================================  ===========  ========  ========  ==========
+xtrtol  corner  result                                        CPU minutes  accepted  rejected  bit errors
+======  ======  ============================================  ===========  ========  ========  ==========
+7       tt      stopped at 1792 ns, "Timestep too small"      unknown                                none read
+4       tt      completed                                     25.1         32012     11541     0
+5       tt      completed                                     23.3         29628     10470     0
+6       tt      completed                                     21.5         27663     9535      0
+6       ss      completed                                     23.0         28233     10181     0
+6       ff      completed                                     20.2         26384     8525      0
+6       sf      completed                                     22.4         27866     9765      0
+6       fs      completed                                     22.7         26305     9385      0
+======  ======  ============================================  ===========  ========  ========  ==========
+
+The run at xtrtol 7 is the earlier one, on the bench that still judged Q. The bench keeps xtrtol 6, whose
+five corners took 109.8 CPU-minutes in all. At tt that is 0.56 times the 38.4 CPU-minutes of the first
+sequencer-driven run with trtol 1, which was not repeated on the present bench. Every other bench runs at
+ngspice's default trtol of 7, looser than this, and the wake-up rows judge words only.
