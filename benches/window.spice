@@ -27,9 +27,9 @@ vbl_r blr bl_r 0
 xmux_e ble vss vss vss pdb vss vss vss pd vdd vdd vdd dl_e vdd vss colmux4
 xmux_p blp vss vss vss pdb vss vss vss pd vdd vdd vdd dl_p vdd vss colmux4
 xmux_r blr vss vss vss pdb vss vss vss pd vdd vdd vdd dl_r vdd vss colmux4
-xclamp_e sn_e dl_e vclamp vdd vss pdb vdd vss bl_clamp
-xclamp_p sn_p dl_p vclamp vdd vss pdb vdd vss bl_clamp
-xclamp_r sn_r dl_r vclamp vdd vss pdb vdd vss bl_clamp
+xclamp_e sn_e dl_e vclamp vdd vss pd pdb vdd vss bl_clamp
+xclamp_p sn_p dl_p vclamp vdd vss pd pdb vdd vss bl_clamp
+xclamp_r sn_r dl_r vclamp vdd vss pd pdb vdd vss bl_clamp
 
 * the same three charges for the read slice, whose cells are the schematic's, each with its own source line
 xslice_e bls_e wl cg sls_e vss fgcell
@@ -44,9 +44,9 @@ cw_bls_r bls_r vss 8f
 xmuxs_e bls_e vss vss vss pdb vss vss vss pd vdd vdd vdd dls_e vdd vss colmux4
 xmuxs_p bls_p vss vss vss pdb vss vss vss pd vdd vdd vdd dls_p vdd vss colmux4
 xmuxs_r bls_r vss vss vss pdb vss vss vss pd vdd vdd vdd dls_r vdd vss colmux4
-xclamps_e sns_e dls_e vclamp vdd vss pdb vdd vss bl_clamp
-xclamps_p sns_p dls_p vclamp vdd vss pdb vdd vss bl_clamp
-xclamps_r sns_r dls_r vclamp vdd vss pdb vdd vss bl_clamp
+xclamps_e sns_e dls_e vclamp vdd vss pd pdb vdd vss bl_clamp
+xclamps_p sns_p dls_p vclamp vdd vss pd pdb vdd vss bl_clamp
+xclamps_r sns_r dls_r vclamp vdd vss pd pdb vdd vss bl_clamp
 
 * stored charges, each held through the bench resistor; the pulse shape has an area of 9 ns
 vshape shape 0 pwl(0 0 0.5n 0 1.5n 1 9.5n 1 10.5n 0)

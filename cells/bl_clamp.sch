@@ -44,9 +44,10 @@ C {iopin.sym} -360 0 0 0 {name=p2 lab=DL}
 C {ipin.sym} -360 40 0 0 {name=p3 lab=VCLAMP}
 C {ipin.sym} -360 80 0 0 {name=p4 lab=DWL}
 C {ipin.sym} -360 120 0 0 {name=p5 lab=NB}
-C {ipin.sym} -360 160 0 0 {name=p6 lab=PDB}
-C {iopin.sym} -360 200 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -360 240 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -360 160 0 0 {name=p9 lab=PD}
+C {ipin.sym} -360 200 0 0 {name=p6 lab=PDB}
+C {iopin.sym} -360 240 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -360 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=load
 l=0.5u
 w=4u
@@ -131,3 +132,21 @@ C {lab_pin.sym} 20 510 2 0 {name=l25 sig_type=std_logic lab=sinken}
 C {lab_pin.sym} 20 610 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 560 0 0 {name=l27 sig_type=std_logic lab=DWL}
 C {lab_pin.sym} 100 560 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {park: holds DL at VSS in power-down, where
+the clamp's leakage from SN at VDD would
+lift it tens of mV between off devices} 840 510 0 0 0.2 0.2 {}
+N 720 510 720 530 {lab=DL}
+N 720 590 720 610 {lab=VSS}
+N 720 560 800 560 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 560 0 0 {name=park
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 510 2 0 {name=l100 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 720 610 2 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 560 0 0 {name=l102 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 800 560 2 0 {name=l103 sig_type=std_logic lab=VSS}

@@ -42,9 +42,10 @@ N 720 590 720 610 {lab=VSS}
 C {ipin.sym} -360 -40 0 0 {name=p1 lab=RSN}
 C {opin.sym} -360 0 0 0 {name=p2 lab=NB}
 C {opin.sym} -360 40 0 0 {name=p3 lab=NBQ}
-C {ipin.sym} -360 80 0 0 {name=p4 lab=PD}
-C {iopin.sym} -360 120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -360 160 0 0 {name=p6 lab=VSS}
+C {opin.sym} -360 80 0 0 {name=p7 lab=NBT}
+C {ipin.sym} -360 120 0 0 {name=p4 lab=PD}
+C {iopin.sym} -360 160 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -360 200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=copy
 l=0.5u
 w=4u
@@ -135,3 +136,73 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 510 2 0 {name=l27 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 720 610 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {tcopy: the timer's own copy of the
+reference load, the same 4u/0.5u, so the
+switched sinks' kick on NB at the dummy
+wordline's edge never reaches the timer}} 140 730 0 0 0.2 0.2 {}
+T {toff: holds NBT at VSS in power-down}
+T {tdiode: NBT diode, 4u/2u as the NB diode,
+which the timer's sink copies} 840 950 0 0 0.2 0.2 {} 840 730 0 0 0.2 0.2 {}
+T {ctnb: about 55 fF on NBT, as on NB; the
+trip node's rise lifts NBT through the
+sink's Cgd by 6 mV (ss) to 19 mV (ff)
+before SAE, alike in every read, while a
+20 um square held each word's kick on
+RSN into the next read (SAE moved 51 ps
+with the previous word at ss, against 18)} 1540 730 0 0 0.2 0.2 {}
+N 20 730 20 750 {lab=VDD}
+N 20 810 20 830 {lab=NBT}
+N 20 780 100 780 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=tcopy
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 730 2 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 830 2 0 {name=l101 sig_type=std_logic lab=NBT}
+C {lab_pin.sym} -20 780 0 0 {name=l102 sig_type=std_logic lab=RSN}
+C {lab_pin.sym} 100 780 2 0 {name=l103 sig_type=std_logic lab=VDD}
+N 20 950 20 970 {lab=NBT}
+N 20 1030 20 1050 {lab=VSS}
+N 20 1000 100 1000 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=tdiode
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 950 2 0 {name=l104 sig_type=std_logic lab=NBT}
+C {lab_pin.sym} 20 1050 2 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1000 0 0 {name=l106 sig_type=std_logic lab=NBT}
+C {lab_pin.sym} 100 1000 2 0 {name=l107 sig_type=std_logic lab=VSS}
+N 720 950 720 970 {lab=NBT}
+N 720 1030 720 1050 {lab=VSS}
+N 720 1000 800 1000 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=toff
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 950 2 0 {name=l108 sig_type=std_logic lab=NBT}
+C {lab_pin.sym} 720 1050 2 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1000 0 0 {name=l110 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 800 1000 2 0 {name=l111 sig_type=std_logic lab=VSS}
+N 1420 950 1420 970 {lab=NBT}
+N 1420 1030 1420 1050 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1420 1000 0 0 {name=ctnb
+model=cap_cmim
+w=6u
+l=6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 950 2 0 {name=l112 sig_type=std_logic lab=NBT}
+C {lab_pin.sym} 1420 1050 2 0 {name=l113 sig_type=std_logic lab=VSS}

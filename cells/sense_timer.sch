@@ -7,10 +7,13 @@ E {}
 T {copy: twice the replica load, for a fast
 trip node} 140 70 0 0 0.2 0.2 {}
 T {cascode: keeps the trip node swing off SNR} 840 70 0 0 0.2 0.2 {}
-T {sink: the reference current against twice
-the replica current, so SAE rises
-once the replica cell carries half
-of the reference} 1540 70 0 0 0.2 0.2 {}
+T {sink: 3u/2u on NBT, the timer's own
+copy of the reference current, so it
+sinks 3/4 of it against twice the
+replica current and SAE rises once the
+replica cell carries 3/8 of the reference;
+the edge cells have 3 uA of signal by
+then (trim bench, strobe_lead_ns)} 1540 70 0 0 0.2 0.2 {}
 T {treset: resets the trip node while CLK is
 low} 140 290 0 0 0.2 0.2 {}
 T {tpd: holds the trip node low in
@@ -20,7 +23,8 @@ seen early; no feedback here,
 because a step of 0.26 ns through
 its snap stopped a run} 1540 290 0 0 0.2 0.2 {}
 T {lsw: backstop, charges late through rlate
-while CLK is high} 840 510 0 0 0.2 0.2 {}
+while the gated clock is high, which it
+never is in power-down} 840 510 0 0 0.2 0.2 {}
 T {rlate: about 42 kohm of rppd, whose small
 temperature coefficient holds the backstop
 between 4.0 ns (ff) and 6.0 ns (ss);
@@ -37,6 +41,30 @@ T {spa: RST is the NAND of go, CLK and PDB,
 so SAE falls with CLK and stays low
 in power-down} 1540 1170 0 0 0.2 0.2 {}
 T {op: SAE for the benches and the model} 1540 1610 0 0 0.2 0.2 {}
+T {tin: three times tip's width, which puts
+the switching point near 0.52 V at tt} 140 510 0 0 0.2 0.2 {}
+T {lin: half of lip's width, for the
+threshold near 0.62 V at tt that
+rlate and clate are sized against} 140 950 0 0 0.2 0.2 {}
+T {gpb: the backstop's input of the NAND} 1540 950 0 0 0.2 0.2 {}
+T {gna: 1u; with gnb it pulls go down only
+when the timer resets as CLK falls,
+which no read waits for} 140 1170 0 0 0.2 0.2 {}
+T {gnb: the backstop's device of that stack,
+the same 1u as gna} 840 1170 0 0 0.2 0.2 {}
+T {spb: lets RST rise, and SAE fall, as soon
+as the gated clock falls} 140 1390 0 0 0.2 0.2 {}
+T {spc: holds RST high in power-down} 840 1390 0 0 0.2 0.2 {}
+T {sna: go's device of the 1.5u stack;
+three in series pull RST down about
+as fast as one 0.5u device, and SAE's
+rise waits on this edge} 1540 1390 0 0 0.2 0.2 {}
+T {snb: the clock's device of that stack,
+1.5u for the same reason} 140 1610 0 0 0.2 0.2 {}
+T {snc: PDB's device, 1.5u, next to VSS
+because PDB is static} 840 1610 0 0 0.2 0.2 {}
+T {on: half of op, because SAE only loads
+the benches' probe and the model's} 140 1830 0 0 0.2 0.2 {}
 N 20 70 20 90 {lab=VDD}
 N 20 150 20 170 {lab=tc}
 N 20 120 100 120 {lab=VDD}
@@ -146,7 +174,7 @@ C {lab_pin.sym} 680 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 120 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=sink
 l=2u
-w=4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
