@@ -253,11 +253,32 @@ def read_power(charges):
     return lines, [word(image, address) for _, address in sequence.reads], control
 
 
-def powerdown(charges):
-    """PD rises 2 ns into the sense phase of the third read; CLK then stays high 3 us and low 3 us.
+POWERDOWN_HIGH_NS = 1500.0
+POWERDOWN_RUN_PERIODS = 20
+POWERDOWN_LOW_NS = 500.0
+POWERDOWN_AVERAGE_NS = 500.0
 
-    Each current is averaged over the last microsecond of its part, 2 us after PD or CLK last moved. Nothing switches
-    there, so the step may grow to 10 ns.
+
+def parked_nodes():
+    """Nodes that must sit at their rail in power-down, as (flat name below the harness, rail) pairs."""
+    columns = "xmacro.xcolumns"
+    low = [f"xmacro.wl{row}" for row in range(16)] + ["xmacro.rwl", "xmacro.dwl"]
+    low += [f"{columns}.{line}" for line in ("dl0", "dl1", "dl2", "dl3", "rdl", "pdl")]
+    low += [f"{columns}.xclamp{name}.sk" for name in ("0", "1", "2", "3", "ref", "rep")]
+    low += [f"{columns}.{node}" for node in ("nb", "nbq", "nbt", "xtimer.trip", "xtimer.late", "sae", "vclamp")]
+    low += [f"{columns}.{side}{bit}" for side in ("one", "zero") for bit in range(4)]
+    high = [f"{columns}.{node}" for node in ("sn0", "sn1", "sn2", "sn3", "rsn", "snr", "rst")]
+    return [(node, "vss") for node in low] + [(node, "vdd") for node in high]
+
+
+def powerdown(charges):
+    """PD rises 2 ns into the sense phase of the third read. CLK then stays high, runs at 50 MHz, and stays low.
+
+    Leakage settles within about a microsecond of PD, so the held-high part takes 1.5 us and its current is averaged
+    over its last 0.5 us. The running part costs about 2,700 time points a microsecond, so it lasts 20 periods, and
+    its current is averaged over its last 10 whole periods, from a CLK rise to a CLK rise. The held-low part follows
+    a running clock whose edges the power-down gating keeps out of the macro, so 0.5 us is enough, averaged whole.
+    The step may grow to 10 ns while CLK is held.
     """
     image = seeded_image("wakeup-image-v1")
     sequence = Sequence()
@@ -266,29 +287,44 @@ def powerdown(charges):
     rise = sequence.reads[-1][0]
     pd_rise = rise + 2.0
     sequence.pd.append((pd_rise, 1))
-    sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + [(pd_rise + 3000.0, 0)]
+    run_start = pd_rise + POWERDOWN_HIGH_NS
+    clocks = [run_start + PERIOD_NS * k for k in range(POWERDOWN_RUN_PERIODS)]
+    events = [(time, 0) for time in clocks] + [(time + PERIOD_NS / 2, 1) for time in clocks]
+    run_end = clocks[-1] + PERIOD_NS
+    low_end = run_end + POWERDOWN_LOW_NS
+    sequence.clk = [event for event in sequence.clk if event[0] < rise + 1.0] + events + [(run_end, 0)]
     lines = charge_sources("xmacro.xarray", cell_charges(image, charges)) + sequence.sources()
-    lines.append(tran(pd_rise + 6000.0, 10))
-    # Every node of the read path must sit at one rail or the other, whatever CLK does.
-    nodes = [f"xmacro.xcolumns.{node}" for node in ("sn0", "sn1", "sn2", "sn3", "rsn", "snr", "rst", "nb", "nbq",
-                                                    "xtimer.trip", "xtimer.late", "sae", "vclamp")]
-    nodes += [f"xmacro.xcolumns.{side}{bit}" for side in ("one", "zero") for bit in range(4)]
-    parked = [f"let rail_{index} = min(abs(v({node})), abs(v(vdd) - v({node})))" for index, node in enumerate(nodes)]
-    for number, when in enumerate((pd_rise + 3000.0, pd_rise + 6000.0)):
+    lines.append(tran(low_end, 10))
+
+    # CLK falls at the start of each running period and rises half a period later.
+    last_rise = clocks[-1] + PERIOD_NS / 2
+    samples = {"high": run_start - 1.0, "run_high": last_rise + PERIOD_NS / 2 - 1.0,
+               "run_low": last_rise - 1.0, "low": low_end - 1.0}
+    averages = {"high": (run_start - POWERDOWN_AVERAGE_NS, run_start),
+                "run": (last_rise - (POWERDOWN_RUN_PERIODS // 2) * PERIOD_NS, last_rise),
+                "low": (run_end, low_end)}
+
+    # Each node is held to its own rail, so a wordline at VDD with CLK high counts against the figure.
+    nodes = parked_nodes()
+    parked = [f"let rail_{index} = abs(v({node}))" if rail == "vss" else f"let rail_{index} = abs(v(vdd) - v({node}))"
+              for index, (node, rail) in enumerate(nodes)]
+    for part, when in samples.items():
         for index, _ in enumerate(nodes):
-            parked += [f"meas tran off_{number}_{index} find rail_{index} at={when - 1:.1f}n",
-                       f"if off_{number}_{index} > parked_max", f"  let parked_max = off_{number}_{index}", "end"]
+            parked += [f"meas tran off_{part}_{index} find rail_{index} at={when:.1f}n",
+                       f"if off_{part}_{index} > parked_max", f"  let parked_max = off_{part}_{index}", "end"]
+    currents = []
+    for part, (begin, finish) in averages.items():
+        currents += [f"meas tran idd_{part} avg i(vdd) from={begin:.1f}n to={finish:.1f}n",
+                     f"let idd_{part}_ua = -idd_{part} * 1e6",
+                     f"if idd_{part}_ua > idd_ua", f"  let idd_ua = idd_{part}_ua", "end"]
     control = [".control", "set noprogress", "option method=gear reltol=1e-3 vntol=1e-4",
-               "save i(vdd) v(q0) v(q1) v(q2) v(q3) v(vdd) " + " ".join(f"v({node})" for node in nodes), "run",
+               "save i(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(vdd) " + " ".join(f"v({node})" for node, _ in nodes), "run",
                "let parked_max = 0", *parked, "let parked_mv = parked_max * 1e3", "print parked_mv",
-               f"meas tran idd_high avg i(vdd) from={pd_rise + 2000:.1f}n to={pd_rise + 3000:.1f}n",
-               f"meas tran idd_low avg i(vdd) from={pd_rise + 5000:.1f}n to={pd_rise + 6000:.1f}n",
+               "let idd_ua = -1e9", *currents,
                "let q_sum = v(q0) + v(q1) + v(q2) + v(q3)",
-               f"meas tran q_max max q_sum from={pd_rise + 100:.1f}n to={pd_rise + 6000:.1f}n",
-               "let idd_clk_high_ua = -idd_high * 1e6", "let idd_clk_low_ua = -idd_low * 1e6",
-               "let idd_ua = idd_clk_high_ua", "if idd_clk_low_ua > idd_ua", "  let idd_ua = idd_clk_low_ua", "end",
+               f"meas tran q_max max q_sum from={pd_rise + 100:.1f}n to={low_end:.1f}n",
                "let q_sum_max_mv = q_max * 1e3",
-               "print idd_clk_high_ua idd_clk_low_ua idd_ua q_sum_max_mv", ".endc"]
+               "print idd_high_ua idd_run_ua idd_low_ua idd_ua q_sum_max_mv", ".endc"]
     return lines, None, control
 
 
