@@ -48,9 +48,16 @@ def main():
     charges = stimulus.read_charges()
     center = charges["q_slice_reference"]
 
-    trips, reference, runs, _, _ = readslice.search_trips(folder, header, netlist, vdd, center, {})
+    session = readslice.Session(folder / "search", header, netlist, vdd, readslice.SEARCH_SLOTS)
+    try:
+        trips, reference, _ = readslice.search_trips(session, center, {})
+        printed = session.finish()
+    finally:
+        session.close()
+    if abs(printed["phase_vdd_v"] - vdd) > 1e-6:
+        raise readslice.SliceError(f"the search ran at {printed['phase_vdd_v']} V, not at {vdd} V")
     figures = {bit: (point - reference) * 1e6 for bit, point in trips.items()}
-    shift = trip_shift(runs)
+    shift = trip_shift([(session.columns, session.found)])
 
     worst = max(figures, key=lambda bit: abs(figures[bit]))
     for bit, value in figures.items():

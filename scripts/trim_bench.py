@@ -1,7 +1,17 @@
 #!/usr/bin/env python3
-"""Reference trim at 27 C and 1.2 V on the read slice, then both window edges on every bit at the corner."""
+"""Reference trim at 27 C and 1.2 V on the read slice, then both window edges on every bit at the corner.
+
+The earliest strobe is judged on the corner's edge reads. Before SAE both latch nodes sit at VSS, where each pMOS copy
+(twice the load) is saturated, so the latch sees the difference of the two copies' drain currents, which the run saves
+from the kit's PSP instances. Halved, that difference is referred to cell current. An edge bit is ready from the first
+time after CLK rises (CLK at half the supply) from which the difference stays at least READY_A on the side of the
+expected decision up to SAE; a bit still short of it at SAE counts as ready only at the end of the sense phase. A read's
+lead is SAE less the time at which its slowest edge bit is ready, and the figure is the least lead over the reads.
+"""
 
 import sys
+
+import numpy as np
 
 import slice as readslice
 import stimulus
@@ -11,7 +21,26 @@ TRIM_VDD = 1.2
 TARGET_A = 10e-6
 REPEAT_STEP_C = 0.1e-15
 STRONG_V = 0.3
-EXPECTED = [[1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 1, 1], [1, 0, 0, 0]]
+READY_A = 3e-6
+TRIM_SLOTS = len(readslice.COARSE_STEPS) + len(readslice.WIDE_STEPS) + 1 + 2
+
+# Corner words, bit 0 first: E and P are the erased and programmed edges, E+ and P- lie STRONG_V beyond them.
+# A latch that decides 0 swings its reference copy's drain to VDD, and the copy's Cgd kicks the shared RSN up, which
+# lowers every reference copy's current and pulls each latch towards 1; a latch that decides 1 leaves RSN alone.
+# So zeros are adverse for a programmed edge bit, and for an erased edge bit the adverse case is a word of ones, which
+# gives it no such help. Each edge is therefore read on all four bits after four zeros or four ones and beside three.
+WORDS = [
+    ("E", "E", "P", "P"),
+    ("P", "P", "E", "E"),
+    ("P", "E+", "E+", "E+"),
+    ("E", "P-", "P-", "P-"),
+    ("P-", "P-", "P-", "P-"),
+    ("P", "P", "P", "P"),
+    ("E+", "E+", "E+", "E+"),
+    ("E", "E", "E", "E"),
+]
+EXPECTED = [[int(kind.startswith("E")) for kind in word] for word in WORDS]
+EDGES = [[kind in ("E", "P") for kind in word] for word in WORDS]
 
 
 def phase(name, printed, vdd, temp):
@@ -31,6 +60,14 @@ def trim_charge(nominal, trip, slope):
     if slope <= 0:
         raise readslice.SliceError("the cell current does not rise with its charge")
     return nominal + (TARGET_A - trip) / slope
+
+
+def corner_charges(charges):
+    """Charge of each bit's cell in each corner word, as data[bit][read]."""
+    strong = STRONG_V * charges["q_slice_per_volt"]
+    erased, programmed = charges["q_slice_erased"], charges["q_slice_programmed"]
+    value = {"E": erased, "E+": erased + strong, "P": programmed, "P-": programmed - strong}
+    return [[value[word[bit]] for word in WORDS] for bit in range(readslice.BITS)]
 
 
 def edge_check(found, expected):
@@ -57,49 +94,87 @@ def slowest_decision(found):
     return max(read.resolved - read.rise * 1e-9 for read in found)
 
 
+def ready_time(time, difference, start, strobe, side, limit=READY_A):
+    """First time in [start, strobe] from which side * difference stays at or beyond limit up to strobe, or None."""
+    inside = (time > start) & (time < strobe)
+    times = np.concatenate(([start], time[inside], [strobe]))
+    values = side * np.interp(times, time, difference)
+    if values[-1] < limit:
+        return None
+    short = np.nonzero(values < limit)[0]
+    if not len(short):
+        return start
+    k = short[-1]
+    return times[k] + (limit - values[k]) * (times[k + 1] - times[k]) / (values[k + 1] - values[k])
+
+
+def strobe_lead(columns, found, expected, edges, vdd):
+    """Least time (s) by which SAE follows the moment at which every edge bit of its read is ready.
+
+    Reads whose bits all lie beyond the edges are not judged.
+    """
+    if not len(found) == len(expected) == len(edges):
+        raise readslice.SliceError(f"{len(found)} reads for {len(expected)} words and {len(edges)} edge masks")
+    time, clk = readslice.need(columns, "time", "clk")
+    leads = []
+    for read, wanted, edge in zip(found, expected, edges):
+        start, stop = read.rise * 1e-9, (read.rise + readslice.PERIOD_NS / 2) * 1e-9
+        rise = readslice.crossing(time, clk, vdd / 2, start, stop)
+        if rise is None or not rise < read.strobe < stop:
+            raise readslice.SliceError(f"no CLK rise before SAE in the read at {read.rise:.1f} ns")
+        latest = None
+        for bit in range(readslice.BITS):
+            if not edge[bit]:
+                continue
+            cell, reference = readslice.need(columns, f"cellcopy{bit}", f"refcopy{bit}")
+            ready = ready_time(time, (cell - reference) / 2, rise, read.strobe, 1 if wanted[bit] else -1)
+            ready = stop if ready is None else ready
+            latest = ready if latest is None else max(latest, ready)
+        if latest is not None:
+            leads.append(read.strobe - latest)
+    if not leads:
+        raise readslice.SliceError("no read holds an edge bit")
+    return min(leads)
+
+
 def main():
     folder, header, netlist, vdd, temp = readslice.environment()
     charges = stimulus.read_charges()
-    erased, programmed, nominal = charges["q_slice_erased"], charges["q_slice_programmed"], charges["q_slice_reference"]
-    strong = STRONG_V * charges["q_slice_per_volt"]
+    programmed, nominal = charges["q_slice_programmed"], charges["q_slice_reference"]
 
-    # trim: bit 0's trip found with the reference at its nominal charge, then the reference moved to 10 uA
-    others = {bit: programmed for bit in range(1, readslice.BITS)}
-    trips, _, _, points, printed = readslice.search_trips(folder / "trim", header, netlist, vdd, nominal, others, [0],
-                                                          TRIM_TEMP, TRIM_VDD)
-    for conditions in printed:
-        phase("trim", conditions, TRIM_VDD, TRIM_TEMP)
-    rise = readslice.slope(points[0])
-    trimmed = trim_charge(nominal, trips[0], rise)
+    # trim in one run at 27 C: bit 0's trip with the reference at its nominal charge, the reference and replica
+    # moved to where bit 0 trips at 10 uA, an idle cycle while RSN settles, and bit 0 read either side of 10 uA
+    session = readslice.Session(folder / "trim", header, netlist, vdd, TRIM_SLOTS, TRIM_TEMP, TRIM_VDD)
+    try:
+        others = {bit: programmed for bit in range(1, readslice.BITS)}
+        trips, _, points = readslice.search_trips(session, nominal, others, [0], fine=False)
+        rise = readslice.slope(points[0])
+        trimmed = trim_charge(nominal, trips[0], rise)
+        nearest = min(points[0], key=lambda point: abs(point[1] - TARGET_A))
+        cell_charge = nearest[0] + (TARGET_A - nearest[1]) / rise
+        repeat = [cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]
+        session.rest({"xref.fg": trimmed, "xrep.fg": trimmed, "xd0.fg": repeat[0]})
+        again = session.read({"xd0.fg": repeat})
+        printed = session.finish()
+    finally:
+        session.close()
+    phase("trim", printed, TRIM_VDD, TRIM_TEMP)
     print(f"trim_q_fc = {trimmed * 1e15:.5f}")
+    point, side = readslice.trip([(read.cells[0], read.decisions[0], read.splits[0]) for read in again])
+    if point is None:
+        raise readslice.SliceError(f"after trim, bit 0 trips {side} both repeat reads, about 1 uA either side of 10 uA")
+    print(f"trim_repeat_ua = {(point - TARGET_A) * 1e6:.4f}")
 
-    # both edges on every bit at the corner, the replica trimmed with the reference
-    words = [
-        [erased, erased, programmed, programmed],
-        [programmed, programmed, erased, erased],
-        [programmed, erased + strong, erased + strong, erased + strong],
-        [erased, programmed - strong, programmed - strong, programmed - strong],
-    ]
-    data = [[word[bit] for word in words] for bit in range(readslice.BITS)]
-    found, _, printed = readslice.run(folder / "corner", header, netlist, readslice.schedule(data, trimmed, trimmed), vdd)
+    # the corner words, the replica trimmed with the reference
+    plan = readslice.schedule(corner_charges(charges), trimmed, trimmed)
+    found, columns, printed = readslice.run(folder / "corner", header, netlist, plan, vdd, copies=True)
     phase("corner", printed, vdd, temp)
     errors, margin = edge_check(found, EXPECTED)
     print(f"margin_ua = {margin:.4f}")
     print(f"timer_margin_ns = {timer_margin(found) * 1e9:.4f}")
     print(f"decision_ns = {slowest_decision(found) * 1e9:.4f}")
+    print(f"strobe_lead_ns = {strobe_lead(columns, found, EXPECTED, EDGES, vdd) * 1e9:.4f}")
     print(f"edge_errors = {errors}")
-
-    # the trim point again at the end, bit 0's cell stepped either side of 10 uA
-    nearest = min(points[0], key=lambda point: abs(point[1] - TARGET_A))
-    cell_charge = nearest[0] + (TARGET_A - nearest[1]) / rise
-    data = [[cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]] + [[programmed] * 2] * 3
-    found, _, printed = readslice.run(folder / "repeat", header, netlist, readslice.schedule(data, trimmed, trimmed),
-                                      vdd, TRIM_TEMP, TRIM_VDD)
-    phase("repeat", printed, TRIM_VDD, TRIM_TEMP)
-    point, side = readslice.trip([(read.cells[0], read.decisions[0], read.splits[0]) for read in found])
-    if point is None:
-        raise readslice.SliceError(f"after trim, bit 0 trips {side} both repeat reads, 2 uA either side of the target")
-    print(f"trim_repeat_ua = {(point - TARGET_A) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

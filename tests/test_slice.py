@@ -485,6 +485,7 @@ def edge_reads(expected, cells, references, wrong=()):
 EDGE_CELLS = [[21e-6, 20.5e-6, 0.8e-6, 0.9e-6], [1e-6, 0.7e-6, 19.9e-6, 22e-6],
               [0.95e-6, 25e-6, 24e-6, 23e-6], [20.2e-6, 0.1e-6, 0.2e-6, 0.3e-6]]
 EDGE_REFERENCES = [10e-6, 10.2e-6, 9.8e-6, 10.1e-6]
+MIXED = trim_bench.EXPECTED[:4]
 
 
 def test_edge_expected_words_cover_both_edges():
@@ -493,8 +494,8 @@ def test_edge_expected_words_cover_both_edges():
 
 
 def test_edge_check_known_answer():
-    errors, margin = trim_bench.edge_check(edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES),
-                                           trim_bench.EXPECTED)
+    errors, margin = trim_bench.edge_check(edge_reads(MIXED, EDGE_CELLS, EDGE_REFERENCES),
+                                           MIXED)
     assert errors == 0
     # least: read 2, bit 0 (programmed, 9.8 - 0.95 uA)
     assert margin == pytest.approx(8.85, abs=1e-9)
@@ -506,33 +507,268 @@ def test_edge_check_least_margin_in_both_orders(programmed, erased):
     cells[0][3] = EDGE_REFERENCES[0] - programmed * 1e-6
     cells[1][2] = EDGE_REFERENCES[1] + erased * 1e-6
     for order in (slice(None), slice(None, None, -1)):
-        found = edge_reads(trim_bench.EXPECTED[order], cells[order], EDGE_REFERENCES[order])
-        errors, margin = trim_bench.edge_check(found, trim_bench.EXPECTED[order])
+        found = edge_reads(MIXED[order], cells[order], EDGE_REFERENCES[order])
+        errors, margin = trim_bench.edge_check(found, MIXED[order])
         assert (errors, margin) == (0, pytest.approx(3.0, abs=1e-9))
 
 
 def test_edge_check_counts_wrong_decisions_and_negative_margin():
     cells = [row[:] for row in EDGE_CELLS]
     cells[2][0] = 12e-6
-    found = edge_reads(trim_bench.EXPECTED, cells, EDGE_REFERENCES, wrong={(2, 0), (1, 3)})
-    errors, margin = trim_bench.edge_check(found, trim_bench.EXPECTED)
+    found = edge_reads(MIXED, cells, EDGE_REFERENCES, wrong={(2, 0), (1, 3)})
+    errors, margin = trim_bench.edge_check(found, MIXED)
     assert errors == 2
     assert margin == pytest.approx(-(12 - 9.8), abs=1e-9)
 
 
 def test_edge_check_catches_any_swap():
-    found = edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES)
-    for first, second in itertools.combinations(range(len(trim_bench.EXPECTED)), 2):
-        swapped = [word[:] for word in trim_bench.EXPECTED]
+    found = edge_reads(MIXED, EDGE_CELLS, EDGE_REFERENCES)
+    for first, second in itertools.combinations(range(len(MIXED)), 2):
+        swapped = [word[:] for word in MIXED]
         swapped[first], swapped[second] = swapped[second], swapped[first]
         assert trim_bench.edge_check(found, swapped)[0] > 0, (first, second)
-    for k in range(len(trim_bench.EXPECTED)):
-        inverted = [word[:] for word in trim_bench.EXPECTED]
+    for k in range(len(MIXED)):
+        inverted = [word[:] for word in MIXED]
         inverted[k] = [1 - bit for bit in inverted[k]]
         assert trim_bench.edge_check(found, inverted)[0] == readslice.BITS
 
 
 def test_edge_check_rejects_missing_reads():
-    found = edge_reads(trim_bench.EXPECTED, EDGE_CELLS, EDGE_REFERENCES)[:3]
+    found = edge_reads(MIXED, EDGE_CELLS, EDGE_REFERENCES)[:3]
     with pytest.raises(readslice.SliceError):
-        trim_bench.edge_check(found, trim_bench.EXPECTED)
+        trim_bench.edge_check(found, MIXED)
+
+
+# adverse corner words
+
+def test_edge_words_cover_adverse_pairings():
+    kinds = trim_bench.WORDS
+    for bit in range(readslice.BITS):
+        # a programmed edge read right after a word of four zeros, beside three zeros
+        assert any(word[bit] == "P" and all(k.startswith("P") for k in word) and
+                   all(k.startswith("P") for k in kinds[n - 1]) for n, word in enumerate(kinds) if n)
+        # an erased edge read right after a word of four ones, beside three ones
+        assert any(word[bit] == "E" and all(k.startswith("E") for k in word) and
+                   all(k.startswith("E") for k in kinds[n - 1]) for n, word in enumerate(kinds) if n)
+    assert trim_bench.EXPECTED[:4] == [[1, 1, 0, 0], [0, 0, 1, 1], [0, 1, 1, 1], [1, 0, 0, 0]]
+    assert [sum(edge) for edge in trim_bench.EDGES] == [4, 4, 1, 1, 0, 4, 0, 4]
+
+
+def test_corner_charges_follow_words():
+    charges = {"q_slice_erased": 1.0e-15, "q_slice_programmed": 0.2e-15, "q_slice_per_volt": 3e-15}
+    data = trim_bench.corner_charges(charges)
+    strong = trim_bench.STRONG_V * 3e-15
+    assert data[0][2] == pytest.approx(0.2e-15) and data[1][2] == pytest.approx(1.0e-15 + strong)
+    assert data[3][4] == pytest.approx(0.2e-15 - strong) and data[2][7] == pytest.approx(1.0e-15)
+
+
+# strobe lead
+
+def copy_waves(rise_ns, strobe_ns, ready_ns, sides, end_ns=30.0, step_ns=0.01):
+    """CLK at the given rise and copy currents whose halved difference ramps from 0 to 6 uA on each bit's side,
+    crossing READY_A (3 uA) at ready_ns[bit] after the rise."""
+    time = np.round(np.arange(0.0, end_ns + step_ns / 2, step_ns), 6) * NS
+    clk = np.clip((time - rise_ns * NS) / (0.1 * NS), 0.0, 1.0) * VDD
+    columns = {"time": time, "clk": clk}
+    for bit in range(readslice.BITS):
+        start = (rise_ns + 0.05) * NS
+        slope = 3e-6 / ((ready_ns[bit] - 0.05) * NS)
+        difference = np.clip((time - start) * slope, 0.0, 6e-6) * sides[bit]
+        columns[f"refcopy{bit}"] = np.full_like(time, 20e-6)
+        columns[f"cellcopy{bit}"] = 20e-6 + 2 * difference
+    read = readslice.Read(rise_ns - 0.05, (rise_ns + strobe_ns) * NS, [0] * 4, [0.0] * 4, 10e-6, [0.0] * 4)
+    return columns, read
+
+
+def test_ready_time_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    difference = np.array([0.0, 2e-6, 4e-6, 5e-6])
+    assert trim_bench.ready_time(time, difference, 0.0, 3 * NS, 1) == pytest.approx(1.5 * NS, abs=1e-15)
+    assert trim_bench.ready_time(time, -difference, 0.0, 3 * NS, -1) == pytest.approx(1.5 * NS, abs=1e-15)
+    assert trim_bench.ready_time(time, difference, 0.0, 3 * NS, -1) is None
+    assert trim_bench.ready_time(time, difference, 0.0, 1.2 * NS, 1) is None
+
+
+def test_ready_time_must_stay_beyond():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    difference = np.array([0.0, 4e-6, 2e-6, 4e-6, 5e-6])
+    assert trim_bench.ready_time(time, difference, 0.0, 4 * NS, 1) == pytest.approx(2.5 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strobe_lead_known_answer_in_both_orders(order):
+    sides = [1, -1, 1, -1]
+    first = copy_waves(2.0, 2.0, [0.6, 1.2, 0.8, 0.9], sides)
+    second = copy_waves(2.0, 2.0, [0.5, 0.7, 1.5, 0.4], sides)
+    expected = [[1, 0, 1, 0]]
+    edges = [[True] * 4]
+    leads = [trim_bench.strobe_lead(columns, [read], expected, edges, VDD) for columns, read in (first, second)]
+    # the slowest bit of each read is ready 1.2 ns and 1.5 ns after CLK, and SAE comes 2 ns after it
+    assert leads[0] == pytest.approx(0.8 * NS, abs=2e-12)
+    assert leads[1] == pytest.approx(0.5 * NS, abs=2e-12)
+    lead = trim_bench.strobe_lead(first[0], [first[1]], expected, [[True, False, True, True]], VDD)
+    assert lead == pytest.approx(1.1 * NS, abs=2e-12)
+    # a read of its own per column set; the least lead wins whichever comes first
+    pair = [first, second][::order]
+    assert min(trim_bench.strobe_lead(c, [r], expected, edges, VDD) for c, r in pair) == pytest.approx(leads[1])
+
+
+def test_strobe_lead_least_over_reads_in_both_orders():
+    sides = [1, 1, -1, -1]
+    columns, read = copy_waves(2.0, 2.0, [0.5, 0.6, 0.7, 1.3], sides)
+    late = readslice.Read(read.rise, read.strobe - 0.5 * NS, read.decisions, read.cells, read.reference, read.splits)
+    for found in ([read, late], [late, read]):
+        lead = trim_bench.strobe_lead(columns, found, [[1, 1, 0, 0]] * 2, [[True] * 4] * 2, VDD)
+        assert lead == pytest.approx(0.2 * NS, abs=2e-12)
+
+
+def test_strobe_lead_wrong_side_is_never_ready():
+    columns, read = copy_waves(2.0, 2.0, [0.5, 0.6, 0.7, 0.8], [1, 1, 1, 1])
+    lead = trim_bench.strobe_lead(columns, [read], [[1, 1, 1, 0]], [[True] * 4], VDD)
+    assert lead == pytest.approx(-(readslice.PERIOD_NS / 2 - 2.0 - 0.05) * NS, abs=2e-12)
+    assert lead < 0
+
+
+def test_strobe_lead_skips_reads_without_edges_and_needs_one():
+    columns, read = copy_waves(2.0, 2.0, [0.5, 0.6, 0.7, 0.8], [1, 1, 1, 1])
+    assert trim_bench.strobe_lead(columns, [read, read], [[1] * 4] * 2, [[True] * 4, [False] * 4], VDD) > 0
+    with pytest.raises(readslice.SliceError):
+        trim_bench.strobe_lead(columns, [read], [[1] * 4], [[False] * 4], VDD)
+
+
+def test_strobe_lead_missing_data_fails():
+    columns, read = copy_waves(2.0, 2.0, [0.5, 0.6, 0.7, 0.8], [1, 1, 1, 1])
+    del columns["refcopy2"]
+    with pytest.raises(readslice.SliceError, match="refcopy2"):
+        trim_bench.strobe_lead(columns, [read], [[1] * 4], [[True] * 4], VDD)
+    columns, read = copy_waves(2.0, 2.0, [0.5, 0.6, 0.7, 0.8], [1, 1, 1, 1])
+    columns["clk"] = np.zeros_like(columns["clk"])
+    with pytest.raises(readslice.SliceError, match="CLK"):
+        trim_bench.strobe_lead(columns, [read], [[1] * 4], [[True] * 4], VDD)
+    with pytest.raises(readslice.SliceError):
+        trim_bench.strobe_lead(columns, [read, read], [[1] * 4], [[True] * 4], VDD)
+
+
+# search in one run
+
+class FakeSession:
+    """Stands in for readslice.Session: each bit trips at trips[bit] of a cell current linear in its charge."""
+
+    def __init__(self, trips, center=0.43e-15, per_charge=20e-6 / 1e-15, slots=readslice.SEARCH_SLOTS):
+        self.trips, self.center, self.per_charge, self.slots = trips, center, per_charge, slots
+        self.schedule = {gate: [] for gate in readslice.GATES}
+        self.stages = []
+
+    def read(self, charges):
+        count = len(next(iter(charges.values())))
+        for gate in readslice.GATES:
+            self.schedule[gate] += list(charges[gate]) if gate in charges else [self.schedule[gate][-1]] * count
+        if len(self.schedule["xd0.fg"]) > self.slots:
+            raise readslice.SliceError("over the slots")
+        self.stages.append({gate: list(values) for gate, values in charges.items()})
+        found = []
+        for k in range(len(self.schedule["xd0.fg"]) - count, len(self.schedule["xd0.fg"])):
+            cells = [10e-6 + self.per_charge * (self.schedule[f"xd{bit}.fg"][k] - self.center)
+                     for bit in range(readslice.BITS)]
+            trips = [self.trips[bit] for bit in range(readslice.BITS)]
+            found.append(readslice.Read(0.0, 0.0, [int(c > t) for c, t in zip(cells, trips)], cells, 10e-6,
+                                        [5e3 * (c - t) for c, t in zip(cells, trips)]))
+        return found
+
+
+def test_search_trips_known_answer_in_one_stage_pair():
+    session = FakeSession([10.3e-6, 9.1e-6, 11.7e-6, 8.2e-6])
+    trips, reference, points = readslice.search_trips(session, 0.43e-15, {})
+    assert [trips[bit] for bit in range(4)] == pytest.approx([10.3e-6, 9.1e-6, 11.7e-6, 8.2e-6], abs=1e-12)
+    assert reference == pytest.approx(10e-6)
+    assert len(session.stages) == 2 and all(len(points[bit]) == 6 for bit in range(4))
+
+
+@pytest.mark.parametrize("far", [19e-6, 1.5e-6])
+def test_search_trips_reads_wide_on_the_right_side(far):
+    session = FakeSession([10.3e-6, far, 9.7e-6, 10.0e-6])
+    trips, _, points = readslice.search_trips(session, 0.43e-15, {})
+    assert trips[1] == pytest.approx(far, abs=1e-12)
+    wide = session.stages[1]["xd1.fg"]
+    assert all((charge > 0.43e-15) == (far > 10e-6) for charge in wide)
+    assert len(session.stages) == 3 and len(points[1]) == 8 and len(points[0]) == 4 + 2
+    assert "xd0.fg" not in session.stages[2]
+
+
+def test_search_trips_fails_beyond_the_wide_reads():
+    with pytest.raises(readslice.SliceError, match="bit 2"):
+        readslice.search_trips(FakeSession([10e-6, 10e-6, 40e-6, 10e-6]), 0.43e-15, {})
+
+
+def test_search_trips_without_fine_keeps_others_fixed():
+    session = FakeSession([10.6e-6, 0, 0, 0], slots=6)
+    trips, _, points = readslice.search_trips(session, 0.43e-15, {1: 0.1e-15, 2: 0.1e-15, 3: 0.1e-15}, [0],
+                                              fine=False)
+    assert len(session.stages) == 1 and session.schedule["xd1.fg"] == [0.1e-15] * 4
+    assert session.schedule["xref.fg"] == [0.43e-15] * 4
+    assert trips[0] == pytest.approx(10.6e-6, abs=1e-12)
+
+
+def test_wide_and_fine_charges():
+    points = bracket_points(30e-6, COARSE)
+    assert readslice.wide_charges(0.43e-15, points) == pytest.approx([0.93e-15, 1.33e-15], abs=1e-22)
+    points = bracket_points(-30e-6, COARSE)
+    assert readslice.wide_charges(0.43e-15, points) == pytest.approx([-0.07e-15, -0.47e-15], abs=1e-22)
+    with pytest.raises(readslice.SliceError):
+        readslice.wide_charges(0.43e-15, bracket_points(10.9e-6, COARSE))
+    low, high = readslice.fine_charges(bracket_points(10.9e-6, COARSE))
+    guess = 0.43e-15 + 0.9e-6 / (20e-6 / 1e-15)
+    assert (low, high) == (pytest.approx(guess - 0.2e-15 / 6, abs=1e-22), pytest.approx(guess + 0.2e-15 / 6, abs=1e-22))
+    with pytest.raises(readslice.SliceError):
+        readslice.fine_charges(bracket_points(30e-6, COARSE))
+
+
+# session planning
+
+def test_session_plans_slots_and_holds():
+    session = readslice.Session("unused", "h", "n", VDD, 5)
+    first = {gate: [0.1e-15 * (n + 1)] * 2 for n, gate in enumerate(readslice.GATES)}
+    session._plan(first, 2)
+    session.rest({"xref.fg": 0.9e-15})
+    assert session.idle == {2}
+    plan = session.full()
+    assert plan["xref.fg"] == [0.5e-15, 0.5e-15, 0.9e-15, 0.9e-15, 0.9e-15]
+    assert plan["xd0.fg"] == [0.1e-15] * 5
+    with pytest.raises(readslice.SliceError):
+        session._plan({"xd0.fg": [0.0] * 3}, 3)
+    with pytest.raises(readslice.SliceError):
+        session._plan({"xd9.fg": [0.0]}, 1)
+
+
+def test_session_needs_every_gate_in_its_first_slot():
+    session = readslice.Session("unused", "h", "n", VDD, 4)
+    with pytest.raises(readslice.SliceError, match="first slot"):
+        session._plan({"xd0.fg": [0.1e-15]}, 1)
+
+
+def test_session_refuses_to_alter_the_past():
+    session = readslice.Session("unused", "h", "n", VDD, 4)
+    session.columns = {"time": np.array([0.0, 345e-9])}
+    old = readslice.charge_points([0.4e-15, 0.5e-15, 0.6e-15, 0.6e-15])
+    later = readslice.charge_points([0.4e-15, 0.5e-15, 0.6e-15, 0.9e-15])
+    session._check_past(old, later, "xd0.fg")
+    earlier = readslice.charge_points([0.4e-15, 0.7e-15, 0.6e-15, 0.6e-15])
+    with pytest.raises(readslice.SliceError, match="before"):
+        session._check_past(old, earlier, "xd0.fg")
+
+
+def test_idle_slot_keeps_clk_low():
+    points = readslice.clock_points(3, idle={1}, high=VDD)
+    rise = readslice.rises(3)[1]
+    assert all(level == 0 for time, level in points if rise <= time <= rise + readslice.PERIOD_NS / 2 + 0.1)
+    assert any(level == VDD for time, level in points if time > rise + readslice.PERIOD_NS)
+
+
+def test_reads_of_chosen_slots_need_their_sense_phase():
+    columns = slice_waves(READS)
+    rises = readslice.rises(len(READS))
+    found = readslice.reads(columns, VDD, [rises[0], rises[2]])
+    assert [read.decisions for read in found] == [READS[0][0], READS[2][0]]
+    cut = {name: values[: int((rises[2] + 5.0) / TIME_STEP_NS)] for name, values in columns.items()}
+    with pytest.raises(readslice.SliceError):
+        readslice.reads(cut, VDD, [rises[2]])
