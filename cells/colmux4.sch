@@ -4,23 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {transmission gate, nMOS carries the 0.3 V bitline, pMOS halves its resistance
-near the top} -90 -40 0 0 0.2 0.2 {}
+T {pass gate: the nMOS carries the bitline at its 0.15 to 0.45 V read
+level; the pMOS sees a Vsg of only that level (0.28 to 0.40 V),
+below its threshold, so it carries no read current; every mux
+keeps it, so data, reference and replica lines stay matched} -90 -40 0 0 0.2 0.2 {}
 T {h0: holds an unselected bitline at
 VSS, small because it only fights
 leakage} 170 240 0 0 0.2 0.2 {}
-T {transmission gate, nMOS carries the 0.3 V bitline, pMOS halves its resistance
-near the top} 430 -40 0 0 0.2 0.2 {}
+T {pass gate: the nMOS carries the bitline at its 0.15 to 0.45 V read
+level; the pMOS sees a Vsg of only that level (0.28 to 0.40 V),
+below its threshold, so it carries no read current; every mux
+keeps it, so data, reference and replica lines stay matched} 430 -40 0 0 0.2 0.2 {}
 T {h1: holds an unselected bitline at
 VSS, small because it only fights
 leakage} 690 240 0 0 0.2 0.2 {}
-T {transmission gate, nMOS carries the 0.3 V bitline, pMOS halves its resistance
-near the top} 950 -40 0 0 0.2 0.2 {}
+T {pass gate: the nMOS carries the bitline at its 0.15 to 0.45 V read
+level; the pMOS sees a Vsg of only that level (0.28 to 0.40 V),
+below its threshold, so it carries no read current; every mux
+keeps it, so data, reference and replica lines stay matched} 950 -40 0 0 0.2 0.2 {}
 T {h2: holds an unselected bitline at
 VSS, small because it only fights
 leakage} 1210 240 0 0 0.2 0.2 {}
-T {transmission gate, nMOS carries the 0.3 V bitline, pMOS halves its resistance
-near the top} 1470 -40 0 0 0.2 0.2 {}
+T {pass gate: the nMOS carries the bitline at its 0.15 to 0.45 V read
+level; the pMOS sees a Vsg of only that level (0.28 to 0.40 V),
+below its threshold, so it carries no read current; every mux
+keeps it, so data, reference and replica lines stay matched} 1470 -40 0 0 0.2 0.2 {}
 T {h3: holds an unselected bitline at
 VSS, small because it only fights
 leakage} 1730 240 0 0 0.2 0.2 {}

@@ -22,6 +22,12 @@ near 0.2 uA of cell current, since
 uA difference} 840 290 0 0 0.2 0.2 {}
 T {onereset: holds both nodes at VSS until SAE,
 where a pMOS copy is saturated} 140 510 0 0 0.2 0.2 {}
+T {zerox: the other half of the pair, the
+same 1u/0.5u, so the pair's own
+mismatch is all it adds} 1540 290 0 0 0.2 0.2 {}
+T {zeroreset: the same 0.3u as onereset,
+so both nodes carry the same load and
+leave reset together} 840 510 0 0 0.2 0.2 {}
 N 20 70 20 90 {lab=VDD}
 N 20 150 20 170 {lab=ca}
 N 20 120 100 120 {lab=VDD}

@@ -303,3 +303,36 @@ safe at every read; trtol 1 keeps the steps short enough there, and stays.
 
 The same cycle bench with input edges of 0.1, 0.3 and 0.5 ns took 2432, 2395 and 2392 time points for six
 reads, so slower bench edges save nothing either.
+
+Clock reaching the array in power-down
+--------------------------------------
+
+The row and dummy predecoders were enabled by the buffered clock alone, so with PD high a high CLK
+still fired the addressed wordline and the dummy wordline, and the backstop's switch recharged the delay
+node on every cycle. The power-down bench never moved CLK, and its parking figure took each node's
+distance from the nearer rail, so a wordline sitting at VDD passed it. With CLK running at 50 MHz through
+PD (ff, extracted array, the old circuit) the supply current was 39.1 uA and the delay node stood 269 mV
+off VSS at a CLK-high instant. The first gate of the control buffer is now a NAND of CLK and PDB, so
+CLKI stays low and CLKN high in power-down and every block that the clock drives sees a low clock. The
+bench holds each node to its own rail and samples it with CLK held high, running and held low. The same
+run showed the data lines and the sink drains 20 to 134 mV above VSS, lifted by the clamps' leakage from
+SN at VDD between devices that were all off, so each bitline clamp has a small nMOS on PD that holds its
+data line at VSS.
+
+Timer bias shared with the switched sinks
+-----------------------------------------
+
+The timer's sink mirrored NB, the bias line of the switched sinks. When the dummy wordline opened their
+switches, the sinks' drains fell and pulled NB down through their Cgd by 17 mV at ss and 35 mV at ff,
+still 10 mV and 28 mV low at SAE, so the timer tripped well below half the reference current and its
+timing followed NB's history. The timer now has a bias leg of its own (NBT in ref_mirror), whose dip at
+the dummy wordline's edge is under 2.2 mV at every corner. Its sink then tripped at the intended half of
+the reference current, which put SAE 0.5 ns later at tt and the access time at 3.42 ns (tt) and
+5.55 ns (ss). The edge cells' signal was ready well before SAE (the trim bench's strobe_lead_ns, 1.4 to
+2.3 ns at the nominal draw), so the sink was cut to 3/4 of NBT's current, and SAE now fires once the
+replica cell carries 3/8 of the reference current.
+
+NBT is lifted before SAE by the trip node's own rise, through the sink's Cgd: 6 mV at ss and 19 mV at
+ff with 55 fF on NBT. A 20 um square capacitor halved that lift, but NBT then settled too slowly to
+follow RSN's recovery from the previous word's kick, and SAE moved by 51 ps with the previous word at ss
+against 18 ps with 55 fF. The lift is alike in every read, so the small capacitor was kept.
