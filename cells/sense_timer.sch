@@ -444,3 +444,21 @@ C {lab_pin.sym} 20 1830 2 0 {name=l93 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 1930 2 0 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1880 0 0 {name=l95 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 100 1880 2 0 {name=l96 sig_type=std_logic lab=VSS}
+T {ctripn: about 7 fF, so tripn falls over
+several time steps and no single step
+carries the detector, go, RST, SAE and
+the four latches through their switching
+at once; without it a trim run at tt
+(sample 26) stopped with Timestep too
+small there; it costs about 0.15 ns of SAE} 840 1830 0 0 0.2 0.2 {}
+N 720 1830 720 1850 {lab=tripn}
+N 720 1910 720 1930 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 1880 0 0 {name=ctripn
+model=cap_cmim
+w=2u
+l=2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1830 2 0 {name=l200 sig_type=std_logic lab=tripn}
+C {lab_pin.sym} 720 1930 2 0 {name=l201 sig_type=std_logic lab=VSS}
