@@ -485,17 +485,26 @@ def reads(columns, vdd, slots=None):
     return found
 
 
+EQUIVOCAL_A = 0.05e-6
+
+
 def trip(points):
     """Cell current at which a latch trips, from [(cell current, decision, split)] of one bit.
 
     The decisions must bracket the trip: they change once, from 0 to 1, as the cell current rises. Inside the bracket
-    the split of the latch nodes, which has the sign of the decision, places the trip by linear interpolation.
+    the split of the latch nodes, which has the sign of the decision, places the trip by linear interpolation. Reads
+    within EQUIVOCAL_A of the trip can decide either way with the history of the run, so decisions that overlap by no
+    more than that give the middle of the overlap.
     Returns (trip, None), or (None, 'below') or (None, 'above') when every read decided alike.
     """
     ordered = sorted(points)
     decisions = [decision for _, decision, _ in ordered]
     if decisions != sorted(decisions):
-        raise SliceError(f"the decisions {decisions} do not change once with the cell current")
+        highest_zero = max(cell for cell, decision, _ in ordered if decision == 0)
+        lowest_one = min(cell for cell, decision, _ in ordered if decision == 1)
+        if highest_zero - lowest_one > EQUIVOCAL_A:
+            raise SliceError(f"the decisions {decisions} do not change once with the cell current")
+        return (highest_zero + lowest_one) / 2, None
     if decisions[0] == 1:
         return None, "below"
     if decisions[-1] == 0:
@@ -545,12 +554,17 @@ def wide_charges(center, points):
 
 
 def fine_charges(points):
-    """Two reads a sixth of the bracket either side of the split's guess."""
+    """Two reads a sixth of the bracket either side of the split's guess, each kept a twelfth inside the bracket.
+
+    A guess near one end of the bracket would otherwise put a fine read on top of a coarse one, where two reads a few
+    nanoamps apart can decide differently.
+    """
     found = bracket(points)
     if found is None:
         raise SliceError("fine reads need a bracket")
     low, high, guess = found
-    return [guess - (high - low) / 6, guess + (high - low) / 6]
+    width = high - low
+    return [max(guess - width / 6, low + width / 12), min(guess + width / 6, high - width / 12)]
 
 
 def search_trips(session, center, others, bits=range(BITS), fine=True):

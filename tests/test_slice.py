@@ -772,3 +772,50 @@ def test_reads_of_chosen_slots_need_their_sense_phase():
     cut = {name: values[: int((rises[2] + 5.0) / TIME_STEP_NS)] for name, values in columns.items()}
     with pytest.raises(readslice.SliceError):
         readslice.reads(cut, VDD, [rises[2]])
+
+
+def test_fine_charges_stay_inside_the_bracket():
+    # the split puts the guess 0.01 fC above the low end, so the lower fine read sits a twelfth inside instead
+    points = bracket_points(8.2e-6, COARSE)
+    low, high, guess = readslice.bracket(points)
+    assert guess - low == pytest.approx(0.01e-15, abs=1e-22)
+    first, second = readslice.fine_charges(points)
+    assert first == pytest.approx(low + 0.2e-15 / 12, abs=1e-22)
+    assert second == pytest.approx(guess + 0.2e-15 / 6, abs=1e-22)
+    points = bracket_points(11.8e-6, COARSE)
+    low, high, guess = readslice.bracket(points)
+    assert readslice.fine_charges(points)[1] == pytest.approx(high - 0.2e-15 / 12, abs=1e-22)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trip_takes_the_middle_of_equivocal_decisions(order):
+    points = [(8e-6, 0, -0.05), (9.98e-6, 1, 0.001), (10.01e-6, 0, -0.001), (11e-6, 1, 0.04)][::order]
+    assert readslice.trip(points) == (pytest.approx(9.995e-6, abs=1e-12), None)
+    points = [(8e-6, 0, -0.05), (9.9e-6, 1, 0.001), (10.01e-6, 0, -0.001), (11e-6, 1, 0.04)][::order]
+    with pytest.raises(readslice.SliceError):
+        readslice.trip(points)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.25])
+def test_second_trim_lands_on_the_target_for_a_linear_latch(gain):
+    # bit 0 trips at 9 uA + gain * (reference current - 10 uA), the reference rising 15 uA/fC with its charge
+    per_charge = 15e-6 / 1e-15
+    nominal = 0.43e-15
+
+    def trip_at(charge):
+        return 13e-6 + gain * per_charge * (charge - nominal)
+
+    first = trim_bench.trim_charge(nominal, trip_at(nominal), per_charge)
+    second = trim_bench.second_trim(nominal, first, trip_at(nominal), trip_at(first), per_charge)
+    assert trip_at(first) != pytest.approx(trim_bench.TARGET_A, abs=0.1e-6)
+    assert trip_at(second) == pytest.approx(trim_bench.TARGET_A, abs=1e-12)
+
+
+def test_second_trim_falls_back_to_the_slope():
+    per_charge = 15e-6 / 1e-15
+    # a first step shorter than half a staircase step
+    second = trim_bench.second_trim(0.43e-15, 0.44e-15, 10.2e-6, 10.1e-6, per_charge)
+    assert second == pytest.approx(0.44e-15 - 0.1e-6 / per_charge, abs=1e-22)
+    # a secant that falls with the reference charge
+    second = trim_bench.second_trim(0.43e-15, 0.53e-15, 11.5e-6, 11.1e-6, per_charge)
+    assert second == pytest.approx(0.53e-15 - 1.1e-6 / per_charge, abs=1e-22)
