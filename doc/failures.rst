@@ -336,3 +336,29 @@ NBT is lifted before SAE by the trip node's own rise, through the sink's Cgd: 6 
 ff with 55 fF on NBT. A 20 um square capacitor halved that lift, but NBT then settled too slowly to
 follow RSN's recovery from the previous word's kick, and SAE moved by 51 ps with the previous word at ss
 against 18 ps with 55 fF. The lift is alike in every read, so the small capacitor was kept.
+
+Searches in one run
+-------------------
+
+The offset search now runs as one ngspice process in pipe mode, which stops at the end of each stage's
+last sense phase and alters the charge sources of the later reads, and the trim search does the same at
+27 C. The first 30-sample run of this form at every corner lost 3 of 150 offset samples, each with
+decisions that did not change once with the cell current. In each, a fine read fell within 20 nA of a
+coarse read and decided the other way, because the split's guess lay close to one end of the coarse
+bracket and the fine read a sixth of the bracket beyond it. The fine reads are now kept a twelfth of the
+bracket inside it, and decisions that overlap by no more than 50 nA give the middle of the overlap.
+
+The same run lost 3 of 150 trim samples in the repeat reads. A single trim step assumes that bit 0's
+trip follows the reference current one to one, but with the reference cell 3 uA off by mismatch the step
+left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5: reference 13.0 uA at its
+nominal charge, bit 0 below 8.8 uA after the step). The trim now reads bit 0's trip after the first step
+and takes a second step by the secant through the two trips, before the repeat reads.
+
+A fourth trim sample (tt, sample 26) stopped in its corner run with "Timestep too small" 2 ns into a read.
+The last accepted steps were 0.25 ns long while the timer's trip node rose from 0.14 V through 0.24 V
+to 0.39 V, and the next step would carry the detector inverter, go, RST, SAE and the four latches
+through their switching at once, the pattern of the stops in the section on full-macro transients
+above. The same deck completed with reltol 0.9e-3, with trtol 3 (46% more time
+points) and with the timer's sink at 4u, so the stop depends on where a step happens to fall. A 7 fF
+capacitor on the detector's output (ctripn) makes its fall take several steps, and the deck then
+completed, at a cost of about 0.15 ns of SAE at tt.
