@@ -348,11 +348,14 @@ coarse read and decided the other way, because the split's guess lay close to on
 bracket and the fine read a sixth of the bracket beyond it. The fine reads are now kept a twelfth of the
 bracket inside it, and decisions that overlap by no more than 50 nA give the middle of the overlap.
 
-The same run lost 3 of 150 trim samples in the repeat reads. A single trim step assumes that bit 0's
-trip follows the reference current one to one, but with the reference cell 3 uA off by mismatch the step
-left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5: reference 13.0 uA at its
-nominal charge, bit 0 below 8.8 uA after the step). The trim now reads bit 0's trip after the first step
-and takes a second step by the secant through the two trips, before the repeat reads.
+The same run lost 3 of 150 trim samples in the repeat reads, because the trim's search had been cut to
+the coarse staircase alone. Inside a coarse bracket (about 2.4 uA wide at 27 C) the split of the latch
+nodes places the trip only roughly, since the latch's own offset can still turn a small split, and the
+step then left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5). A second step by
+the secant through two such trips was tried next. It completed every sample but left bit 0 up to 2.0 uA
+from 10 uA at ss, sf, ff and fs (30-sample run), so the trim's search has its two fine reads again, as
+it had in separate runs, and the repeat reads go on beyond their pair on the side of the trip when both
+decide alike.
 
 A fourth trim sample (tt, sample 26) stopped in its corner run with "Timestep too small" 2 ns into a read.
 The last accepted steps were 0.25 ns long while the timer's trip node rose from 0.14 V through 0.24 V
