@@ -659,6 +659,10 @@ class FakeSession:
         self.schedule = {gate: [] for gate in readslice.GATES}
         self.stages = []
 
+    def rest(self, charges):
+        for gate in readslice.GATES:
+            self.schedule[gate].append(charges.get(gate, self.schedule[gate][-1]))
+
     def read(self, charges):
         count = len(next(iter(charges.values())))
         for gate in readslice.GATES:
@@ -667,6 +671,7 @@ class FakeSession:
             raise readslice.SliceError("over the slots")
         self.stages.append({gate: list(values) for gate, values in charges.items()})
         found = []
+        self.reads = getattr(self, "reads", 0) + count
         for k in range(len(self.schedule["xd0.fg"]) - count, len(self.schedule["xd0.fg"])):
             cells = [10e-6 + self.per_charge * (self.schedule[f"xd{bit}.fg"][k] - self.center)
                      for bit in range(readslice.BITS)]
@@ -794,3 +799,44 @@ def test_trip_takes_the_middle_of_equivocal_decisions(order):
     points = [(8e-6, 0, -0.05), (9.9e-6, 1, 0.001), (10.01e-6, 0, -0.001), (11e-6, 1, 0.04)][::order]
     with pytest.raises(readslice.SliceError):
         readslice.trip(points)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.25])
+def test_second_trim_lands_on_the_target_for_a_linear_latch(gain):
+    # bit 0 trips at 9 uA + gain * (reference current - 10 uA), the reference rising 15 uA/fC with its charge
+    per_charge = 15e-6 / 1e-15
+    nominal = 0.43e-15
+
+    def trip_at(charge):
+        return 13e-6 + gain * per_charge * (charge - nominal)
+
+    first = trim_bench.trim_charge(nominal, trip_at(nominal), per_charge)
+    second = trim_bench.second_trim(nominal, first, trip_at(nominal), trip_at(first), per_charge)
+    assert trip_at(first) != pytest.approx(trim_bench.TARGET_A, abs=0.1e-6)
+    assert trip_at(second) == pytest.approx(trim_bench.TARGET_A, abs=1e-12)
+
+
+def test_second_trim_falls_back_to_the_slope():
+    per_charge = 15e-6 / 1e-15
+    # a first step shorter than half a staircase step
+    second = trim_bench.second_trim(0.43e-15, 0.44e-15, 10.2e-6, 10.1e-6, per_charge)
+    assert second == pytest.approx(0.44e-15 - 0.1e-6 / per_charge, abs=1e-22)
+    # a secant that falls with the reference charge
+    second = trim_bench.second_trim(0.43e-15, 0.53e-15, 11.5e-6, 11.1e-6, per_charge)
+    assert second == pytest.approx(0.53e-15 - 1.1e-6 / per_charge, abs=1e-22)
+
+
+@pytest.mark.parametrize("trip, count", [(10.3e-6, 4), (14.0e-6, 6), (6.5e-6, 6)])
+def test_trip_near_known_answer(trip, count):
+    session = FakeSession([trip, 0, 0, 0], slots=99)
+    session.read({gate: [0.43e-15] for gate in readslice.GATES})
+    found = trim_bench.trip_near(session, 0.43e-15, 0.5e-15)
+    assert found == pytest.approx(trip, abs=1e-12)
+    assert session.schedule["xref.fg"][-1] == 0.5e-15 and session.reads == 1 + count
+
+
+def test_trip_near_without_fine_reads_two():
+    session = FakeSession([10.3e-6, 0, 0, 0], slots=99)
+    session.read({gate: [0.43e-15] for gate in readslice.GATES})
+    assert trim_bench.trip_near(session, 0.43e-15, 0.5e-15, fine=False) == pytest.approx(10.3e-6, abs=1e-12)
+    assert session.reads == 3
