@@ -349,17 +349,18 @@ bracket and the fine read a sixth of the bracket beyond it. The fine reads are n
 bracket inside it, and decisions that overlap by no more than 50 nA give the middle of the overlap.
 
 The same run lost 3 of 150 trim samples in the repeat reads, because the trim's search had been cut to
-the coarse staircase alone. Inside a coarse bracket (about 2.4 uA wide at 27 C) the split of the latch
-nodes places the trip only roughly, since the latch's own offset can still turn a small split, and the
-step then left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5). A second step by
-the secant through two such trips was tried next. It completed every sample but left bit 0 up to 2.0 uA
-from 10 uA at ss, sf, ff and fs (30-sample run). With the fine reads back in the search and one step, as
-in the separate runs before, bit 0 still ended up to 1.65 uA from 10 uA, because the latch's own gain
-makes its trip follow the reference current by more or less than one to one, and at fs one sample's
-reference then came out so weak that the replica's SAE led the backstop by 0.42 ns, under the 0.5 ns of
-replica_timer_margin. The trim now finds bit 0's trip after the first step with a fine pair as well and
-takes a second step by the secant through the two trips, and the repeat reads go on beyond their pair
-on the side of the trip when both decide alike.
+the coarse staircase alone and took one step. Inside a coarse bracket (about 2.4 uA wide at 27 C) the
+split of the latch nodes places the trip only roughly, since the latch's own offset can still turn a
+small split, and the latch's gain makes its trip follow the reference current by more or less than one
+to one, so the step left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5). Three
+remedies were each run over 30 samples at every corner. A second step by the secant through the two
+trips, found on coarse brackets, met every row, and bit 0 ended within 2.0 uA of 10 uA (within 0.05 uA
+at tt). The fine reads back in the search with one step left it within 1.65 uA, and the secant through
+fine trips within 1.83 uA; in both, one fs sample's trimmed reference came out weak enough that the
+replica's SAE led the backstop by only 0.42 ns and 0.23 ns, under the 0.5 ns of replica_timer_margin.
+The first remedy is kept, and the repeat reads go on beyond their pair on the side of the trip when both
+decide alike. A trip found from the decisions alone, by halving the bracket read by read, would not
+depend on the split, and is the next step for the trim's accuracy.
 
 A fourth trim sample (tt, sample 26) stopped in its corner run with "Timestep too small" 2 ns into a read.
 The last accepted steps were 0.25 ns long while the timer's trip node rose from 0.14 V through 0.24 V

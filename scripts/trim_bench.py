@@ -22,7 +22,7 @@ TARGET_A = 10e-6
 REPEAT_STEP_C = 0.1e-15
 STRONG_V = 0.3
 READY_A = 3e-6
-TRIM_SLOTS = len(readslice.COARSE_STEPS) + len(readslice.WIDE_STEPS) + 2 + 2 * (1 + 2 + 2) + 2
+TRIM_SLOTS = len(readslice.COARSE_STEPS) + len(readslice.WIDE_STEPS) + 2 * (1 + 2 + 2)
 
 # Corner words, bit 0 first: E and P are the erased and programmed edges, E+ and P- lie STRONG_V beyond them.
 # A latch that decides 0 swings its reference copy's drain to VDD, and the copy's Cgd kicks the shared RSN up, which
@@ -66,8 +66,8 @@ def second_trim(nominal, first, trip, moved, slope):
     """Reference charge of the second trim step, by the secant through the two trips that bit 0 showed.
 
     bit 0 tripped at trip with the reference at nominal and at moved with it at first. The latch's own gain makes the
-    trip follow the reference current by more or less than one to one (up to 1 uA off after a 4 uA step), which the
-    secant measures; a first step too short to measure it, or a secant that does not rise, falls back to the slope.
+    trip follow the reference current by a little more or less than one to one, which the secant measures; a first
+    step too short to measure it, or a secant that does not rise, falls back to the cell's slope.
     """
     move = first - nominal
     if abs(move) >= readslice.STEP_C / 2 and (moved - trip) / move > 0:
@@ -75,29 +75,19 @@ def second_trim(nominal, first, trip, moved, slope):
     return trim_charge(first, moved, slope)
 
 
-def trip_near(session, cell_charge, reference, fine=True):
+def trip_near(session, cell_charge, reference):
     """Bit 0's trip with the reference and replica at reference: an idle cycle while RSN settles, then bit 0 read
-    REPEAT_STEP_C either side of cell_charge, twice more beyond them on the side where its trip lies if needed, and
-    with fine twice more inside the bracket.
-
-    The split of the latch nodes places the trip inside a bracket only roughly, because the latch's own offset can
-    still turn a small split, so a trip that a trim step is taken from needs the fine pair.
-    """
+    REPEAT_STEP_C either side of cell_charge, and twice more beyond them on the side where its trip lies if needed."""
     reads = [cell_charge - REPEAT_STEP_C, cell_charge + REPEAT_STEP_C]
     session.rest({"xref.fg": reference, "xrep.fg": reference, "xd0.fg": reads[0]})
-    points = []
-
-    def read(charges):
-        found = session.read({"xd0.fg": charges})
-        points.extend((charge, read.cells[0], read.decisions[0], read.splits[0]) for read, charge in zip(found, charges))
-
-    read(reads)
-    if len({point[2] for point in points}) == 1:
-        sign = 1 if points[0][2] == 0 else -1
-        read([cell_charge + sign * 3 * REPEAT_STEP_C, cell_charge + sign * 5 * REPEAT_STEP_C])
-    if fine and readslice.bracket(points) is not None:
-        read(readslice.fine_charges(points))
-    point, side = readslice.trip([(cell, decision, split) for _, cell, decision, split in points])
+    found = session.read({"xd0.fg": reads})
+    points = [(read.cells[0], read.decisions[0], read.splits[0]) for read in found]
+    if len({decision for _, decision, _ in points}) == 1:
+        sign = 1 if points[0][1] == 0 else -1
+        further = [cell_charge + sign * 3 * REPEAT_STEP_C, cell_charge + sign * 5 * REPEAT_STEP_C]
+        found = session.read({"xd0.fg": further})
+        points += [(read.cells[0], read.decisions[0], read.splits[0]) for read in found]
+    point, side = readslice.trip(points)
     if point is None:
         raise readslice.SliceError(f"bit 0 trips {side} every read within 0.5 fC of its 10 uA charge")
     return point
@@ -189,14 +179,14 @@ def main():
     session = readslice.Session(folder / "trim", header, netlist, vdd, TRIM_SLOTS, TRIM_TEMP, TRIM_VDD)
     try:
         others = {bit: programmed for bit in range(1, readslice.BITS)}
-        trips, _, points = readslice.search_trips(session, nominal, others, [0])
+        trips, _, points = readslice.search_trips(session, nominal, others, [0], fine=False)
         rise = readslice.slope(points[0])
         first = trim_charge(nominal, trips[0], rise)
         nearest = min(points[0], key=lambda point: abs(point[1] - TARGET_A))
         cell_charge = nearest[0] + (TARGET_A - nearest[1]) / rise
         moved = trip_near(session, cell_charge, first)
         trimmed = second_trim(nominal, first, trips[0], moved, rise)
-        point = trip_near(session, cell_charge, trimmed, fine=False)
+        point = trip_near(session, cell_charge, trimmed)
         printed = session.finish()
     finally:
         session.close()

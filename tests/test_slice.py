@@ -665,13 +665,13 @@ class FakeSession:
 
     def read(self, charges):
         count = len(next(iter(charges.values())))
+        self.reads = getattr(self, "reads", 0) + count
         for gate in readslice.GATES:
             self.schedule[gate] += list(charges[gate]) if gate in charges else [self.schedule[gate][-1]] * count
         if len(self.schedule["xd0.fg"]) > self.slots:
             raise readslice.SliceError("over the slots")
         self.stages.append({gate: list(values) for gate, values in charges.items()})
         found = []
-        self.reads = getattr(self, "reads", 0) + count
         for k in range(len(self.schedule["xd0.fg"]) - count, len(self.schedule["xd0.fg"])):
             cells = [10e-6 + self.per_charge * (self.schedule[f"xd{bit}.fg"][k] - self.center)
                      for bit in range(readslice.BITS)]
@@ -826,17 +826,16 @@ def test_second_trim_falls_back_to_the_slope():
     assert second == pytest.approx(0.53e-15 - 1.1e-6 / per_charge, abs=1e-22)
 
 
-@pytest.mark.parametrize("trip, count", [(10.3e-6, 4), (14.0e-6, 6), (6.5e-6, 6)])
+@pytest.mark.parametrize("trip, count", [(10.3e-6, 2), (14.0e-6, 4), (6.5e-6, 4)])
 def test_trip_near_known_answer(trip, count):
     session = FakeSession([trip, 0, 0, 0], slots=99)
     session.read({gate: [0.43e-15] for gate in readslice.GATES})
-    found = trim_bench.trip_near(session, 0.43e-15, 0.5e-15)
-    assert found == pytest.approx(trip, abs=1e-12)
+    assert trim_bench.trip_near(session, 0.43e-15, 0.5e-15) == pytest.approx(trip, abs=1e-12)
     assert session.schedule["xref.fg"][-1] == 0.5e-15 and session.reads == 1 + count
 
 
-def test_trip_near_without_fine_reads_two():
-    session = FakeSession([10.3e-6, 0, 0, 0], slots=99)
+def test_trip_near_fails_beyond_its_reads():
+    session = FakeSession([25e-6, 0, 0, 0], slots=99)
     session.read({gate: [0.43e-15] for gate in readslice.GATES})
-    assert trim_bench.trip_near(session, 0.43e-15, 0.5e-15, fine=False) == pytest.approx(10.3e-6, abs=1e-12)
-    assert session.reads == 3
+    with pytest.raises(readslice.SliceError, match="above"):
+        trim_bench.trip_near(session, 0.43e-15, 0.5e-15)
