@@ -424,3 +424,70 @@ The run at xtrtol 7 is the earlier one, on the bench that still judged Q. The be
 five corners took 109.8 CPU-minutes in all. At tt that is 0.56 times the 38.4 CPU-minutes of the first
 sequencer-driven run with trtol 1, which was not repeated on the present bench. Every other bench runs at
 ngspice's default trtol of 7, looser than this, and the wake-up rows judge words only.
+
+Clock reaching the array in power-down
+--------------------------------------
+
+The row and dummy predecoders were enabled by the buffered clock alone, so with PD high a high CLK
+still fired the addressed wordline and the dummy wordline, and the backstop's switch recharged the delay
+node on every cycle. The power-down bench never moved CLK, and its parking figure took each node's
+distance from the nearer rail, so a wordline sitting at VDD passed it. With CLK running at 50 MHz through
+PD (ff, extracted array, the old circuit) the supply current was 39.1 uA and the delay node stood 269 mV
+off VSS at a CLK-high instant. The first gate of the control buffer is now a NAND of CLK and PDB, so
+CLKI stays low and CLKN high in power-down and every block that the clock drives sees a low clock. The
+bench holds each node to its own rail and samples it with CLK held high, running and held low. The same
+run showed the data lines and the sink drains 20 to 134 mV above VSS, lifted by the clamps' leakage from
+SN at VDD between devices that were all off, so each bitline clamp has a small nMOS on PD that holds its
+data line at VSS.
+
+Timer bias shared with the switched sinks
+-----------------------------------------
+
+The timer's sink mirrored NB, the bias line of the switched sinks. When the dummy wordline opened their
+switches, the sinks' drains fell and pulled NB down through their Cgd by 17 mV at ss and 35 mV at ff,
+still 10 mV and 28 mV low at SAE, so the timer tripped well below half the reference current and its
+timing followed NB's history. The timer now has a bias leg of its own (NBT in ref_mirror), whose dip at
+the dummy wordline's edge is under 2.2 mV at every corner. Its sink then tripped at the intended half of
+the reference current, which put SAE 0.5 ns later at tt and the access time at 3.42 ns (tt) and
+5.55 ns (ss). The edge cells' signal was ready well before SAE (the trim bench's strobe_lead_ns, 1.4 to
+2.3 ns at the nominal draw), so the sink was cut to 3/4 of NBT's current, and SAE now fires once the
+replica cell carries 3/8 of the reference current.
+
+NBT is lifted before SAE by the trip node's own rise, through the sink's Cgd: 6 mV at ss and 19 mV at
+ff with 55 fF on NBT. A 20 um square capacitor halved that lift, but NBT then settled too slowly to
+follow RSN's recovery from the previous word's kick, and SAE moved by 51 ps with the previous word at ss
+against 18 ps with 55 fF. The lift is alike in every read, so the small capacitor was kept.
+
+Searches in one run
+-------------------
+
+The offset search now runs as one ngspice process in pipe mode, which stops at the end of each stage's
+last sense phase and alters the charge sources of the later reads, and the trim search does the same at
+27 C. The first 30-sample run of this form at every corner lost 3 of 150 offset samples, each with
+decisions that did not change once with the cell current. In each, a fine read fell within 20 nA of a
+coarse read and decided the other way, because the split's guess lay close to one end of the coarse
+bracket and the fine read a sixth of the bracket beyond it. The fine reads are now kept a twelfth of the
+bracket inside it, and decisions that overlap by no more than 50 nA give the middle of the overlap.
+
+The same run lost 3 of 150 trim samples in the repeat reads, because the trim's search had been cut to
+the coarse staircase alone and took one step. Inside a coarse bracket (about 2.4 uA wide at 27 C) the
+split of the latch nodes places the trip only roughly, since the latch's own offset can still turn a
+small split, and the latch's gain makes its trip follow the reference current by more or less than one
+to one, so the step left bit 0 up to 1.5 uA from 10 uA, beyond the repeat reads (ff, sample 5). Three
+remedies were each run over 30 samples at every corner. A second step by the secant through the two
+trips, found on coarse brackets, met every row, and bit 0 ended within 2.0 uA of 10 uA (within 0.05 uA
+at tt). The fine reads back in the search with one step left it within 1.65 uA, and the secant through
+fine trips within 1.83 uA; in both, one fs sample's trimmed reference came out weak enough that the
+replica's SAE led the backstop by only 0.42 ns and 0.23 ns, under the 0.5 ns of replica_timer_margin.
+The first remedy is kept, and the repeat reads go on beyond their pair on the side of the trip when both
+decide alike. A trip found from the decisions alone, by halving the bracket read by read, would not
+depend on the split, and is the next step for the trim's accuracy.
+
+A fourth trim sample (tt, sample 26) stopped in its corner run with "Timestep too small" 2 ns into a read.
+The last accepted steps were 0.25 ns long while the timer's trip node rose from 0.14 V through 0.24 V
+to 0.39 V, and the next step would carry the detector inverter, go, RST, SAE and the four latches
+through their switching at once, the pattern of the stops in the section on full-macro transients
+above. The same deck completed with reltol 0.9e-3, with trtol 3 (46% more time
+points) and with the timer's sink at 4u, so the stop depends on where a step happens to fall. A 7 fF
+capacitor on the detector's output (ctripn) makes its fall take several steps, and the deck then
+completed, at a cost of about 0.15 ns of SAE at tt.
