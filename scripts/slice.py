@@ -521,7 +521,8 @@ def trip(points):
 STEP_C = 0.1e-15
 COARSE_STEPS = (-3, -1, 1, 3)
 WIDE_STEPS = (5, 9)
-SEARCH_SLOTS = len(COARSE_STEPS) + len(WIDE_STEPS) + 2
+BISECTIONS = 3
+SEARCH_SLOTS = len(COARSE_STEPS) + len(WIDE_STEPS) + BISECTIONS
 
 
 def bracket(points):
@@ -553,27 +554,28 @@ def wide_charges(center, points):
     return [center + sign * STEP_C * step for step in WIDE_STEPS]
 
 
-def fine_charges(points):
-    """Two reads a sixth of the bracket either side of the split's guess, each kept a twelfth inside the bracket.
+def middle(points):
+    """Charge halfway between the highest read that decided 0 and the lowest that decided 1, in cell current.
 
-    A guess near one end of the bracket would otherwise put a fine read on top of a coarse one, where two reads a few
-    nanoamps apart can decide differently.
+    Two reads within EQUIVOCAL_A of the trip may decide in either order, so such an overlap is not an error.
     """
-    found = bracket(points)
-    if found is None:
-        raise SliceError("fine reads need a bracket")
-    low, high, guess = found
-    width = high - low
-    return [max(guess - width / 6, low + width / 12), min(guess + width / 6, high - width / 12)]
+    zeros = [point for point in points if point[2] == 0]
+    ones = [point for point in points if point[2] == 1]
+    if not zeros or not ones:
+        raise SliceError("a bisection needs reads on both sides of the trip")
+    low, high = max(zeros, key=lambda point: point[1]), min(ones, key=lambda point: point[1])
+    if low[1] - high[1] > EQUIVOCAL_A:
+        raise SliceError(f"the decisions do not change once with the cell current ({low[1] * 1e6:.3f} uA decided 0, "
+                         f"{high[1] * 1e6:.3f} uA decided 1)")
+    return (low[0] + high[0]) / 2
 
 
 def search_trips(session, center, others, bits=range(BITS), fine=True):
     """Trip current of each bit in bits, from a coarse staircase of cell charge shared by every bit, in one run.
 
     The coarse staircase brackets each trip within 0.2 fC. A bit that decides alike over it reads twice more beyond it,
-    on the side where its trip lies, while the others already read their fine pair; with fine, each bit then reads
-    twice a sixth of its bracket either side of the split's guess, so the final bracket is a few tenths of a
-    microamp wide. Only the reads planned for a bit count for it; it holds its charge through the others. others maps
+    on the side where its trip lies. With fine, every bit then reads BISECTIONS more times, each at the middle of its
+    bracket, so the final bracket is an eighth of the coarse one, a few tenths of a microamp. Only the reads planned for a bit count for it; it holds its charge through the others. others maps
     every bit not searched to its fixed charge; reference and replica sit at center. Returns ({bit: trip}, mean
     reference current of the last stage, {bit: [(charge, cell current, decision, split)]}).
     """
@@ -596,17 +598,18 @@ def search_trips(session, center, others, bits=range(BITS), fine=True):
 
     stage({bit: [center + STEP_C * step for step in COARSE_STEPS] for bit in bits})
     open_bits = [bit for bit in bits if bracket(points[bit]) is None]
-    second = {bit: wide_charges(center, points[bit]) for bit in open_bits}
-    if fine:
-        second.update({bit: fine_charges(points[bit]) for bit in bits if bit not in open_bits})
-    if second:
-        stage(second)
+    if open_bits:
+        stage({bit: wide_charges(center, points[bit]) for bit in open_bits})
     for bit in open_bits:
         if bracket(points[bit]) is None:
             raise SliceError(f"bit {bit} decides alike from {-WIDE_STEPS[-1] * STEP_C * 1e15:g} to "
                              f"{WIDE_STEPS[-1] * STEP_C * 1e15:g} fC about the reference charge")
-    if fine and open_bits:
-        stage({bit: fine_charges(points[bit]) for bit in open_bits})
+
+    # Each bisection halves every bit's bracket, so the split, which is only millivolts before the latch
+    # regenerates, never has to place the trip across more than an eighth of the coarse step.
+    if fine:
+        for _ in range(BISECTIONS):
+            stage({bit: [middle(points[bit])] for bit in bits})
 
     trips = {}
     for bit in bits:

@@ -654,8 +654,8 @@ def test_strobe_lead_missing_data_fails():
 class FakeSession:
     """Stands in for readslice.Session: each bit trips at trips[bit] of a cell current linear in its charge."""
 
-    def __init__(self, trips, center=0.43e-15, per_charge=20e-6 / 1e-15, slots=readslice.SEARCH_SLOTS):
-        self.trips, self.center, self.per_charge, self.slots = trips, center, per_charge, slots
+    def __init__(self, trips, center=0.43e-15, per_charge=20e-6 / 1e-15, slots=readslice.SEARCH_SLOTS, bias=0.0):
+        self.trips, self.center, self.per_charge, self.slots, self.bias = trips, center, per_charge, slots, bias
         self.schedule = {gate: [] for gate in readslice.GATES}
         self.stages = []
 
@@ -677,7 +677,7 @@ class FakeSession:
                      for bit in range(readslice.BITS)]
             trips = [self.trips[bit] for bit in range(readslice.BITS)]
             found.append(readslice.Read(0.0, 0.0, [int(c > t) for c, t in zip(cells, trips)], cells, 10e-6,
-                                        [5e3 * (c - t) for c, t in zip(cells, trips)]))
+                                        [5e3 * (c - t) + self.bias for c, t in zip(cells, trips)]))
         return found
 
 
@@ -686,18 +686,30 @@ def test_search_trips_known_answer_in_one_stage_pair():
     trips, reference, points = readslice.search_trips(session, 0.43e-15, {})
     assert [trips[bit] for bit in range(4)] == pytest.approx([10.3e-6, 9.1e-6, 11.7e-6, 8.2e-6], abs=1e-12)
     assert reference == pytest.approx(10e-6)
-    assert len(session.stages) == 2 and all(len(points[bit]) == 6 for bit in range(4))
+    stages = 1 + readslice.BISECTIONS
+    assert len(session.stages) == stages and all(len(points[bit]) == 4 + readslice.BISECTIONS for bit in range(4))
 
 
-@pytest.mark.parametrize("far", [19e-6, 1.5e-6])
+@pytest.mark.parametrize("bias", [0.004, -0.004])
+def test_search_trips_bisection_bounds_a_biased_split(bias):
+    # a split 4 mV off moves the interpolated trip by 0.8 uA, more than the final bracket is wide
+    trips_wanted = [10.3e-6, 9.1e-6, 11.7e-6, 8.2e-6]
+    trips, _, _ = readslice.search_trips(FakeSession(trips_wanted, bias=bias), 0.43e-15, {})
+    final_bracket = 0.2e-15 * 20e-6 / 1e-15 / 2 ** readslice.BISECTIONS
+    for bit, wanted in enumerate(trips_wanted):
+        assert abs(trips[bit] - wanted) <= final_bracket + 1e-12
+
+
+@pytest.mark.parametrize("far", [19.1e-6, 1.6e-6])
 def test_search_trips_reads_wide_on_the_right_side(far):
     session = FakeSession([10.3e-6, far, 9.7e-6, 10.0e-6])
     trips, _, points = readslice.search_trips(session, 0.43e-15, {})
     assert trips[1] == pytest.approx(far, abs=1e-12)
     wide = session.stages[1]["xd1.fg"]
     assert all((charge > 0.43e-15) == (far > 10e-6) for charge in wide)
-    assert len(session.stages) == 3 and len(points[1]) == 8 and len(points[0]) == 4 + 2
-    assert "xd0.fg" not in session.stages[2]
+    assert len(session.stages) == 2 + readslice.BISECTIONS
+    assert len(points[1]) == 4 + 2 + readslice.BISECTIONS and len(points[0]) == 4 + readslice.BISECTIONS
+    assert "xd0.fg" not in session.stages[1]
 
 
 def test_search_trips_fails_beyond_the_wide_reads():
@@ -714,18 +726,13 @@ def test_search_trips_without_fine_keeps_others_fixed():
     assert trips[0] == pytest.approx(10.6e-6, abs=1e-12)
 
 
-def test_wide_and_fine_charges():
+def test_wide_charges():
     points = bracket_points(30e-6, COARSE)
     assert readslice.wide_charges(0.43e-15, points) == pytest.approx([0.93e-15, 1.33e-15], abs=1e-22)
     points = bracket_points(-30e-6, COARSE)
     assert readslice.wide_charges(0.43e-15, points) == pytest.approx([-0.07e-15, -0.47e-15], abs=1e-22)
     with pytest.raises(readslice.SliceError):
         readslice.wide_charges(0.43e-15, bracket_points(10.9e-6, COARSE))
-    low, high = readslice.fine_charges(bracket_points(10.9e-6, COARSE))
-    guess = 0.43e-15 + 0.9e-6 / (20e-6 / 1e-15)
-    assert (low, high) == (pytest.approx(guess - 0.2e-15 / 6, abs=1e-22), pytest.approx(guess + 0.2e-15 / 6, abs=1e-22))
-    with pytest.raises(readslice.SliceError):
-        readslice.fine_charges(bracket_points(30e-6, COARSE))
 
 
 # session planning
@@ -779,17 +786,23 @@ def test_reads_of_chosen_slots_need_their_sense_phase():
         readslice.reads(cut, VDD, [rises[2]])
 
 
-def test_fine_charges_stay_inside_the_bracket():
-    # the split puts the guess 0.01 fC above the low end, so the lower fine read sits a twelfth inside instead
-    points = bracket_points(8.2e-6, COARSE)
-    low, high, guess = readslice.bracket(points)
-    assert guess - low == pytest.approx(0.01e-15, abs=1e-22)
-    first, second = readslice.fine_charges(points)
-    assert first == pytest.approx(low + 0.2e-15 / 12, abs=1e-22)
-    assert second == pytest.approx(guess + 0.2e-15 / 6, abs=1e-22)
-    points = bracket_points(11.8e-6, COARSE)
-    low, high, guess = readslice.bracket(points)
-    assert readslice.fine_charges(points)[1] == pytest.approx(high - 0.2e-15 / 12, abs=1e-22)
+@pytest.mark.parametrize("order", [1, -1])
+def test_middle_known_answer_in_both_orders(order):
+    # the split would guess far from the middle, and the bisection must not follow it
+    points = bracket_points(10.9e-6, COARSE, gain=-5e3)[::order]
+    assert readslice.middle(points) == pytest.approx(0.43e-15, abs=1e-22)
+    points = bracket_points(7.9e-6, COARSE)[::order]
+    assert readslice.middle(points) == pytest.approx(0.23e-15, abs=1e-22)
+
+
+def test_middle_takes_equivocal_overlap_and_rejects_a_wide_one():
+    points = [(0.1e-15, 8e-6, 0, 0), (0.2e-15, 9.98e-6, 1, 0), (0.3e-15, 10.01e-6, 0, 0), (0.4e-15, 11e-6, 1, 0)]
+    assert readslice.middle(points) == pytest.approx(0.25e-15, abs=1e-22)
+    points[1] = (0.2e-15, 9.9e-6, 1, 0)
+    with pytest.raises(readslice.SliceError, match="once"):
+        readslice.middle(points)
+    with pytest.raises(readslice.SliceError, match="both sides"):
+        readslice.middle(bracket_points(30e-6, COARSE))
 
 
 @pytest.mark.parametrize("order", [1, -1])
