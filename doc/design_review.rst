@@ -5,6 +5,8 @@ The plan was reviewed before design work began, and the cases below are the faul
 showed, each with the fix that the design carries and the test or run that covers it. A second review of
 the plan added cases S1 and S2. After the first cut failed at every 1.08 V corner, the changed read path
 was reviewed again (R11 to R13), and the first landing was run and read as at a design review (V1 to V7).
+The second landing, which closed the corners, drew the array and added the model and the sequencer, was
+run and read the same way (V8 to V17).
 Where a test does not exist yet, the case stays on the pending list.
 
 .. list-table::
@@ -156,3 +158,92 @@ Where a test does not exist yet, the case stays on the pending list.
      - medium
      - ``make crossings`` runs the window and access benches at every crossing, results in the README.
      - ``make crossings``
+   * - V8
+     - The model's five delays were intervals of one transient of one read-path deck, so their sum was
+       that deck's own CLK-to-Q and the agreement with a whole-macro read could not fail.
+     - high
+     - The model bench characterises each block on a deck of its own, driven by the edge that the block
+       before it hands on and loaded by its real next stage: the decoder (kit buffer, control buffer,
+       predecoders, row drivers), the wordline (row and dummy drivers on the extracted array), the
+       bitline (the dummy wordline's edge into the replica column and the timer, to the strobe), the
+       sense (the strobe into the latches of edge cells) and the output (the latch nodes of the slowest
+       decision replayed into the output latch and 25 fF). The model's access time is the plain sum,
+       held to a whole-macro read of the worst pattern (V10).
+     - ``model_agreement`` at every corner; the planted output pull-up fault moves the output block from
+       0.30 to 8.37 ns at tt (model bench, run by hand on a patched copy); ``model_checks``
+   * - V9
+     - The reference column had no dummy on either side and sat in a well island, the replica had a
+       dummy on one side only, data column 15 had none on its right, the RCG and DCG lines ran over the
+       reference and replica floating gates, and the replica sat 97 um from the reference cell.
+     - high
+     - A guard column right of data column 15 in the row wells; the reference and replica cells side by
+       side in row 15, each between two dummy cells in its own well; RCG and DCG routed in the spacers;
+       the window bench finds the reference charge on the reference cell itself.
+     - cell_array DRC and LVS; rows ``reference_gate_coupling`` and ``replica_gate_coupling`` of
+       cell_array; window rows at tt
+   * - V10
+     - The access bench toggled whole words, but SAE moves with the word and a falling Q is slower than a
+       rising one, so it missed the slowest read.
+     - medium
+     - The access bench reads, at the far row and column, every bit once as a lone 0 in an otherwise
+       erased word and once as a lone 1 in an otherwise programmed word, each after its complement.
+     - ``access_time`` and ``access_time_slow``; the model bench's whole-macro read
+   * - V11
+     - With PD high and CLK high the addressed and dummy wordlines stayed high, and the backstop's delay
+       node recharged on every CLK cycle.
+     - medium
+     - The first clock gate of the control buffer is a NAND of CLK and PDB, so in power-down every
+       CLK-driven gate (predecoders, backstop switch, timer reset) sees a low clock; each data line is
+       also parked at VSS by PD.
+     - ``powerdown_current`` and ``powerdown_parking`` with CLK held high, running at 50 MHz and held low
+       through PD, every wordline, the dummy wordline, the data lines, the sink drains and the delay
+       node among the parked nodes
+   * - V12
+     - The switched sinks and the timer's sink shared NB, so the dummy wordline's edge pulled NB down and
+       SAE moved with the previous word; nothing bounded how early SAE could fire under mismatch.
+     - medium
+     - The timer's sink mirrors a bias leg of its own (NBT: a copy of RSN into its own diode and MIM
+       capacitor), whose dip at the dummy wordline's edge fell from 16 to 1.6 mV at ss. With the dip gone,
+       a trip at half the reference current came late (5.55 ns at ss), so the timer now fires at 3/8 of
+       it, which the new row bounds.
+     - row ``strobe_lead`` over the 30 samples of the trim bench at every corner: SAE against the first
+       time from which every edge bit's latch copies stand 3 uA apart, referred to cell current, on the
+       correct side
+   * - V13
+     - The trim bench's neighbour words were the benign pairings only.
+     - low
+     - The trim bench adds each edge bit after and beside words that kick RSN the other way.
+     - ``trimmed_window_edges``
+   * - V14
+     - The sequencer's constraints assumed that mem_clk left within 1.0 ns of the clock edge, budgeted no
+       wire to the macro, and ignored slew, capacitance and fanout violations; the datasheet overstated
+       the capture margin.
+     - medium
+     - mem_clk is a generated clock on its port, so its delay is timed at each corner; mem_q is valid
+       8.3 ns after it (the 8 ns access and 0.15 ns of wire each way, into 0.05 pF); slew, capacitance and
+       fanout violators count among the routing violations; the datasheet gives the 0.31 ns of capture
+       margin at slow.
+     - ``sequencer_setup_slack``, ``sequencer_hold_slack`` and ``sequencer_routing``
+   * - V15
+     - The wake-up bench judged Q at the macro's CLK fall rather than the words that the sequencer
+       captured, the model did not flag PD falling while CLK was high, and start acted on its level.
+     - medium
+     - The wake-up bench dumps the sequencer's load_valid, load_addr and load_data with eprvcd and judges
+       each captured word at its address; start acts on a rising edge; the model flags PD falling while
+       CLK is high and leaves Q unknown for that read.
+     - ``wakeup_load_typical`` and ``wakeup_load``; ``sequencer_bench``; ``model_checks``
+   * - V16
+     - The whole CI took 451.8 CPU-minutes against its budget of 240, about four hours on a 2-core machine.
+     - high
+     - xtrtol 6 in the wake-up bench (its 64-read runs completed at all five corners), the offset and
+       trim searches in one ngspice run each; a digital clock source for the sequencer was tried and could
+       not be kept (Icarus time reversals). The budget stays pending with its figure.
+     - the CPU time that CI prints; doc/failures.rst records each lever's runs
+   * - V17
+     - Smaller faults: a wrong note on colmux4's pass pMOS, sense_timer and sense_amp devices without a
+       reason, an unused cell_array_wires subcircuit, no stated cause for the extracted array's smaller
+       charge per volt, and the README calling the 4.70 um column pitch a gap.
+     - low
+     - Notes corrected, reasons given, the subcircuit removed, the cause stated in scripts/window.py (the
+       kit's hv models drop overlap and fringe terms at pre_layout=0, which Magic does not add back).
+     - reading
