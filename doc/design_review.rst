@@ -115,7 +115,7 @@ Where a test does not exist yet, the case stays on the pending list.
        replica with a high trip fraction never fires.
      - high
      - A sink at a quarter of the reference current holds the replica line in precharge, the replica
-       trips at half the reference current, its charge is set in the trim with the reference, and a
+       trips at half the reference current (3/8 since V12), its charge is set in the trim with the reference, and a
        delay from CLK (about 6 ns at ss) forces SAE.
      - access bench (the first read follows a 500 ns wake-up) at every corner; trim bench over 30
        samples at every corner, with the row ``replica_timer_margin``
@@ -237,7 +237,9 @@ Where a test does not exist yet, the case stays on the pending list.
      - high
      - xtrtol 6 in the wake-up bench (its 64-read runs completed at all five corners), the offset and
        trim searches in one ngspice run each; a digital clock source for the sequencer was tried and could
-       not be kept (Icarus time reversals). The budget stays pending with its figure.
+       not be kept (Icarus time reversals). The new evidence of V8 to V13 costs more than these levers
+       save: the clean-clone CI run of this release took 634.7 CPU-minutes and 100 minutes of wall time
+       on 8 cores. The budget stays pending with its figure.
      - the CPU time that CI prints; doc/failures.rst records each lever's runs
    * - V17
      - Smaller faults: a wrong note on colmux4's pass pMOS, sense_timer and sense_amp devices without a

@@ -491,3 +491,104 @@ above. The same deck completed with reltol 0.9e-3, with trtol 3 (46% more time
 points) and with the timer's sink at 4u, so the stop depends on where a step happens to fall. A 7 fF
 capacitor on the detector's output (ctripn) makes its fall take several steps, and the deck then
 completed, at a cost of about 0.15 ns of SAE at tt.
+
+Offset widened by the search itself at ff
+-----------------------------------------
+
+With the power-down gating, the timer's own bias leg and the one-run search, the offset bench's 30
+samples at ff gave a 3-sigma band up to 3.58 uA, beyond the specification's 3 uA, with per-bit sigmas of
+0.54 to 0.86 uA. Runs with mismatch on one group of devices at a time (the others matched, same draws, ff,
+schematic) gave these worst-bit bands, each the larger end of mean -/+ 3 sigma over 30 samples:
+
+=================================================  ============  ==================
+Mismatch on                                        band (uA)     worst-bit sigma
+=================================================  ============  ==================
+sense and reference loads                          1.40          0.39
+latch copies                                       1.09          0.24
+cross-coupled pair                                 2.01          0.59
+reset switches                                     1.78          0.46
+switched sinks                                     0.25          --
+cascodes                                           0.19          0.007
+=================================================  ============  ==================
+
+The reset switches carry no current at the decision, so their share could only come from the search: a
+reset mismatch leaves a split of one to three millivolts in the latch at SAE, and the search placed the
+trip by interpolating the split across its last bracket, about 1.6 uA wide, so a small split moved the
+trip by a large part of the bracket. Two equaliser variants across the latch (a pMOS switch and a
+stronger reset) were each run over the same 30 samples and gave 3.45 and 3.66 uA, so the latch was not
+the cause. The search now halves each bracket three times by reads of its own before it interpolates, and
+the pair's share alone fell from 2.01 to 1.26 uA. The whole run at ff then gave -2.67 to +2.96 uA, and
+every corner met the row (CI figures in the README).
+
+Larger pairs were tried for more margin at ff; each cost access time at ss on the worst pattern (access
+bench, extracted array), and the stretch row of 5 ns at ss is met only by the present pair:
+
+===============  ======================  ===================
+Pair (W/L)       offset band at ff (uA)  access at ss (ns)
+===============  ======================  ===================
+1u/0.5u (kept)   2.96                    4.923
+1.4u/0.5u        2.91                    5.091
+2u/0.5u          2.83                    5.341
+1.4u/0.7u        2.63                    5.262
+===============  ======================  ===================
+
+The margin to the 3 uA limit at ff is thin (0.04 uA on the first full run). A smaller latch offset would
+need longer loads and copies, which cost the same access time, so this is where the read path's next
+design step lies.
+
+Block delays summed without their direction
+-------------------------------------------
+
+The first model from block decks took each block's slowest delay over its rising and falling outputs and
+summed those, with the sense deck's SAE and the output deck's latch edge as linear ramps. At tt the model
+then read 3.168 ns against 2.960 ns for the whole macro, 7% high: the sense block's slowest decision is a
+falling Q and the output block's slowest is a rising Q, which no single read goes through, and a latch
+node does not resolve along a ramp. The sense and output delays are now paired by Q's direction and the
+slower pair is summed, and the output deck replays the latch nodes that the sense deck resolved. The model
+then agreed within -0.21 to +0.46% at the five corners (model bench, extracted array) before the layout
+and sense changes of this release, and within 0.75% at ss after them.
+
+Output deck too short for a weak pull-up
+----------------------------------------
+
+The output deck first held its latch decision for 4 ns. With the planted output pull-up drawn 13 um
+long, Q crossed 50% only after that, so the deck found no crossing and the model bench stopped without a
+figure instead of showing the slow block. The deck now holds the decision for 15 ns, and the planted
+fault moves the output block from 0.30 to 8.37 ns at tt; the model built from those delays then reads 20
+bits wrong against the image, which the bench reports as an error.
+
+CI over its CPU budget
+----------------------
+
+The whole CI has missed its budget of 240 CPU-minutes since the full-macro benches at five corners came
+in. Its CPU time, as `.ci/run` printed it on clean clones: 310.7 CPU-minutes before the timed model, the
+sequencer and the sequencer-driven wake-up bench; 450.7 and 451.8 after them (72 minutes of wall time on 8
+cores each); 588.5 in a run that shared the machine with other runs, since a run's CPU time grows when every
+core is busy. The checkerboard and wake-up runs took about 30 and 33 CPU-minutes a corner in the 451.8 run.
+
+The levers taken or tried for this release, each with its runs:
+
+- xtrtol in the wake-up bench: 6 kept, 7 stopped (section on truncation beside the sequencer's XSPICE
+  instances above); 21.5 CPU-minutes at tt against 38.4 with trtol 1.
+- a digital clock source for the sequencer: time reversals in Icarus, not kept (section on the
+  file-driven digital clock above).
+- the offset and trim searches in one ngspice run each, with fewer stages (section on searches in one run
+  above); their known-answer tests in tests/test_slice.py were kept and extended.
+- the dummy cells of the drawn array are devices too (1368 high-voltage devices in the extracted array
+  against 1140). `make timing` ran on three commits at once on an otherwise idle machine: one read cycle
+  took 17.4 s at tt and 21.7 s at ss before the dummy cells, 19.8 s and 21.0 s with them alone, and 18.7 s
+  and 24.4 s with this release's sense changes as well. The figures move by about 10% between runs, so a
+  read costs roughly a tenth more with the dummy cells.
+- ngspice's bypass, which does not act on OSDI devices, and a looser chgtol of 1e-15, which moved the
+  access time by 20 ps in the second design review's runs, were not run again and are not levers.
+
+The first clean-clone CI run of this release took 634.7 CPU-minutes and 100 minutes of wall time on 8
+cores. The levers above saved less than the new evidence costs: the access bench reads 12 words instead of
+5 at every corner, and so do the two planted faults that rerun it; the model bench adds five block decks
+and a 12-read whole-macro read at every corner; the trim bench reads 8 corner words instead of 4 and
+the offset bench bisects each bracket three times; every full-macro read carries the dummy cells. The
+checkerboard runs took 43 to 49 minutes a corner against about 30 in the 451.8 run, more than the tenth
+that the dummy cells explain, and `make timing` on the commit before this release gave 17.4 s a read at
+tt against 15.8 s when it was first measured, so part of the rise is the machine's. The specification's
+rows need 640 full-macro reads for the checkerboard and 320 for the wake-up load, which alone take more
+than the budget at these costs; ci_cpu_budget stays pending with the figure.

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of `make datasheet`: reads at tt and ss, the access budget and the offset spread."""
+"""Datasheet plots from the runs of `make datasheet` or of a sign-off run: reads at tt and ss, the access budget and
+the offset spread.
+
+runs holds model/spec/model and offset/spec/offset, as `make datasheet` fills it; for a sign-off run, model and
+offset may both be links to build/signoff/agofloat."""
 
 import argparse
 import re
@@ -119,7 +123,7 @@ def offset_plot(offset, output, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, help="folder that make datasheet fills")
+    parser.add_argument("runs", type=Path, help="folder that make datasheet fills, or one whose model and offset link to a sign-off run")
     parser.add_argument("--offset-corner", default="ff")
     arguments = parser.parse_args(argv)
     model = arguments.runs / "model" / "spec" / "model"
