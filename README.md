@@ -228,18 +228,19 @@ its child processes.
 
 ## Crossings of the ranges
 
-`make crossings` was run once, outside CI, on the design as committed (schematic periphery, extracted
-array). Every case passed; the window cases are judged against 4 uA of margin either side of the
-reference cell and a bitline between 150 and 450 mV, the access cases against 8 ns.
+`make crossings` was run once, outside CI, on this release's design (schematic periphery, extracted
+array, the access bench's worst pattern). Every case passed; the window cases are judged against 4 uA of
+margin either side of the reference cell and a bitline between 150 and 450 mV, the access cases against
+8 ns. The twelve runs took 25 CPU-minutes (the sum of the CPU seconds that each run printed, one run at a time).
 
 | Case | Condition | Window: erased, programmed, reference (uA) | V_BL reference, erased (mV) | Access (ns) |
 |---|---|---|---|---|
-| ss_cold | ss, 1.08 V, -20 C | 13.33, 0.056, 4.99 | 268, 204 | 4.882 |
-| fs_hot_low | fs, 1.08 V, 85 C | 14.29, 0.830, 7.34 | 325, 267 | 3.748 |
-| ff_hot_low | ff, 1.08 V, 85 C | 16.08, 1.489, 8.61 | 340, 284 | 3.218 |
-| ff_cold_high | ff, 1.32 V, -20 C | 35.28, 4.757, 20.14 | 375, 318 | 1.816 |
-| ss_bcs_passives | ss, bcs passives, 1.08 V, -20 C | 13.47, 0.040, 5.01 | 274, 209 | 4.874 |
-| ff_wcs_passives | ff, wcs passives, 1.32 V, 85 C | 25.43, 5.546, 15.02 | 416, 360 | 2.275 |
+| ss_cold | ss, 1.08 V, -20 C | 13.33, 0.054, 4.99 | 268, 204 | 4.923 |
+| fs_hot_low | fs, 1.08 V, 85 C | 14.29, 0.831, 7.33 | 325, 267 | 3.728 |
+| ff_hot_low | ff, 1.08 V, 85 C | 16.08, 1.490, 8.60 | 340, 284 | 3.191 |
+| ff_cold_high | ff, 1.32 V, -20 C | 35.28, 4.749, 20.15 | 375, 318 | 1.816 |
+| ss_bcs_passives | ss, bcs passives, 1.08 V, -20 C | 13.48, 0.035, 5.00 | 274, 209 | 4.894 |
+| ff_wcs_passives | ff, wcs passives, 1.32 V, 85 C | 25.43, 5.536, 15.03 | 416, 360 | 2.259 |
 
 ## Stored charge in the benches
 
