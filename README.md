@@ -231,7 +231,8 @@ its child processes.
 `make crossings` was run once, outside CI, on this release's design (schematic periphery, extracted
 array, the access bench's worst pattern). Every case passed; the window cases are judged against 4 uA of
 margin either side of the reference cell and a bitline between 150 and 450 mV, the access cases against
-8 ns. The twelve runs took 25 CPU-minutes (the sum of the CPU seconds that each run printed, one run at a time).
+8 ns. The twelve runs took 25 CPU-minutes, the sum of the CPU seconds that each run printed, one run at a
+time.
 
 | Case | Condition | Window: erased, programmed, reference (uA) | V_BL reference, erased (mV) | Access (ns) |
 |---|---|---|---|---|
