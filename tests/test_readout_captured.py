@@ -100,11 +100,14 @@ def test_unknown_data_bits_are_errors(tmp_path, capsys):
     assert "word 3 address 3 data x" in output
 
 
-def test_seeded_image_against_ngspice_vcd(capsys):
-    # The sequencer alone in ngspice with Q tied to d (the case's own deck), read against the seeded image
+def test_seeded_image_against_ngspice_vcd(tmp_path, capsys):
+    # The sequencer alone in ngspice with Q tied to d (the case's own deck, run here), read against the seeded image
+    sys.path.insert(0, str(CASES))
+    import make_sequencer_alone
+
     expected = CASES / "wakeup.words"
     errors = sum(bin(word ^ 0xD).count("1") for word in readout.load_expected(expected))
-    status, output, figures, _ = run(capsys, CASES / "sequencer_alone.vcd", expected)
+    status, output, figures, _ = run(capsys, make_sequencer_alone.make(tmp_path), expected)
     assert status == 0
     assert figures == {"bit_errors": errors, "words_captured": 64}
     assert errors == 141

@@ -1,17 +1,26 @@
 #!/usr/bin/env python3
-"""Writes the d_source rows of sequencer_alone.cir and runs it, which writes sequencer_alone.vcd.
+"""Writes the d_source rows and the deck of sequencer_alone.cir into a folder and runs it there, which writes
+sequencer_alone.vcd beside them.
 
-Run from the project's root after make build.
+The VCD is not committed: tests/test_readout_captured.py makes it in a folder of its own. Run from anywhere after
+make build, which compiles the sequencer that the deck loads.
 """
 
 import subprocess
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+VVP = ROOT / "build" / "sequencer" / "autoload_sequencer.vvp"
 PERIOD_NS = 10.0
 RESET_NS = 2.5
 START_NS = 12.0
 END_NS = 1812.0
+
+
+class CaseError(Exception):
+    pass
 
 
 def rows():
@@ -29,10 +38,28 @@ def rows():
     return lines
 
 
-def main():
-    (HERE / "sequencer_alone.stim").write_text("\n".join(rows()) + "\n")
-    subprocess.run(["ngspice", "-b", str(HERE / "sequencer_alone.cir")], check=True, capture_output=True)
+def make(folder):
+    """Writes the stimulus and the deck into folder, runs ngspice there and returns the VCD's path."""
+    if not VVP.is_file():
+        raise CaseError(f"{VVP} not found; run make build first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stimulus, vcd = folder / "sequencer_alone.stim", folder / "sequencer_alone.vcd"
+    stimulus.write_text("\n".join(rows()) + "\n")
+    deck = (HERE / "sequencer_alone.cir").read_text()
+    for name, path in (("@STIMULUS@", stimulus), ("@VVP@", VVP), ("@VCD@", vcd)):
+        if name not in deck:
+            raise CaseError(f"sequencer_alone.cir has no {name}")
+        deck = deck.replace(name, str(path))
+    (folder / "sequencer_alone.cir").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "sequencer_alone.cir"], cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0 or not vcd.is_file() or not vcd.stat().st_size:
+        raise CaseError(f"ngspice exited with {run.returncode} and wrote no VCD: {run.stdout[-500:]}{run.stderr[-500:]}")
+    return vcd
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        print(make(sys.argv[1] if len(sys.argv) > 1 else "."))
+    except CaseError as error:
+        sys.exit(f"make_sequencer_alone: {error}")
