@@ -592,3 +592,15 @@ that the dummy cells explain, and `make timing` on the commit before this releas
 tt against 15.8 s when it was first measured, so part of the rise is the machine's. The specification's
 rows need 640 full-macro reads for the checkerboard and 320 for the wake-up load, which alone take more
 than the budget at these costs; ci_cpu_budget stays pending with the figure.
+
+The readout's ngspice case that stopped passing words
+-----------------------------------------------------
+
+The readout's unit test on a VCD written by ngspice read a committed file, made with the sequencer from
+before it started on the rising edge of start. Made afresh, its deck passed on no words: the d_source clock
+of that deck is the one that the Icarus shim reported time reversals for (above), and the start edge was
+lost. A second cause showed only in a clean clone: with the compiled sequencer at a 55-character path, d_cosim
+passed on no word or stalled, while the same file worked from shorter paths (not traced further). The test
+now makes the VCD in its own folder, with the clock, reset and start as analog sources through an
+adc_bridge and the sequencer loaded through a short link, as the wake-up bench and signoff's runs do, and
+the VCD is no longer committed.

@@ -32,10 +32,17 @@ def make(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vcd = folder / "sequencer_alone.vcd"
+    # From a clone's 55-character path to the compiled sequencer, d_cosim ran it with no word passed on or stalled,
+    # while the same file worked from shorter paths; the cause was not traced further. The deck loads it through a
+    # short link in its own folder, as signoff's runs do.
+    link = folder / "sequencer.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
     deck = (HERE / "sequencer_alone.cir").read_text()
     fills = {"@RESET_NS@": RESET_NS, "@RESET_END_NS@": RESET_NS + EDGE_NS, "@START_NS@": START_NS,
              "@START_RISEN_NS@": START_NS + EDGE_NS, "@START_FALL_NS@": START_NS + PERIOD_NS,
-             "@START_FALLEN_NS@": START_NS + PERIOD_NS + EDGE_NS, "@END_NS@": END_NS, "@VVP@": VVP, "@VCD@": vcd}
+             "@START_FALLEN_NS@": START_NS + PERIOD_NS + EDGE_NS, "@END_NS@": END_NS, "@VVP@": link.name, "@VCD@": vcd.name}
     for name, value in fills.items():
         if name not in deck:
             raise CaseError(f"sequencer_alone.cir has no {name}")
