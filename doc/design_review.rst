@@ -238,8 +238,8 @@ Where a test does not exist yet, the case stays on the pending list.
      - xtrtol 6 in the wake-up bench (its 64-read runs completed at all five corners), the offset and
        trim searches in one ngspice run each; a digital clock source for the sequencer was tried and could
        not be kept (Icarus time reversals). The new evidence of V8 to V13 costs more than these levers
-       save: the clean-clone CI run of this release took 634.7 CPU-minutes and 100 minutes of wall time
-       on 8 cores. The budget stays pending with its figure.
+       save: the clean-clone CI runs of this release took 634.7 and 571.6 CPU-minutes, with 100 and 91
+       minutes of wall time on 8 cores. The budget stays pending with its figure.
      - the CPU time that CI prints; doc/failures.rst records each lever's runs
    * - V17
      - Smaller faults: a wrong note on colmux4's pass pMOS, sense_timer and sense_amp devices without a

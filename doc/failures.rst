@@ -582,8 +582,8 @@ The levers taken or tried for this release, each with its runs:
 - ngspice's bypass, which does not act on OSDI devices, and a looser chgtol of 1e-15, which moved the
   access time by 20 ps in the second design review's runs, were not run again and are not levers.
 
-The first clean-clone CI run of this release took 634.7 CPU-minutes and 100 minutes of wall time on 8
-cores. The levers above saved less than the new evidence costs: the access bench reads 12 words instead of
+The clean-clone CI runs of this release took 634.7 and 571.6 CPU-minutes, with 100 and 91 minutes of wall
+time on 8 cores. The levers above saved less than the new evidence costs: the access bench reads 12 words instead of
 5 at every corner, and so do the two planted faults that rerun it; the model bench adds five block decks
 and a 12-read whole-macro read at every corner; the trim bench reads 8 corner words instead of 4 and
 the offset bench bisects each bracket three times; every full-macro read carries the dummy cells. The

@@ -302,13 +302,14 @@ at all five corners (doc/failures.rst). The window bench and the disturb bench r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was 634.7 CPU-minutes in its run on a clean clone of this design (100 minutes of wall time on 8 cores,
-with nothing else running for most of it, against CI's limit of 120 minutes), against a budget of 240 CPU-minutes (30 minutes on 8 cores). The budget
+was 571.6 CPU-minutes in the last run on a clean clone of this design (91 minutes of wall time on 8 cores,
+with nothing else running, against CI's limit of 120 minutes); the run before it, of the same circuits and
+benches, took 634.7 CPU-minutes and 100 minutes, against a budget of 240 CPU-minutes (30 minutes on 8 cores). The budget
 is missed, and the item stands on the pending list (ci_cpu_budget) with its figure. What the time goes to:
 
 | Part | CPU time | Measured by |
 |---|---|---|
-| checkerboard bench, 128 reads and a 500 ns wake-up | 43 to 49 min a corner, 230 in all | CI run: first to last file of each run folder |
+| checkerboard bench, 128 reads and a 500 ns wake-up | 43 to 49 min a corner, 230 in all | the CI run of 634.7 CPU-minutes: first to last file of each run folder |
 | wake-up bench, 64 reads driven by the sequencer, xtrtol 6 | 25 to 29 min a corner, 136 in all | as above |
 | trim bench, 30 samples a corner | about 43 s a sample (22 s trim search, 27 s corner words), 107 in all | as above |
 | offset bench, 30 samples a corner | about 18 s a sample, 46 in all | as above |
