@@ -110,14 +110,15 @@ Least edge margin after trim, 30 samples (uA)  none            7.66      4.12   
 Read disturb of 10^6 reads (% of window)       1 at ff (spec)                      1.6e-46                       extracted array
 =============================================  ==============  ========  ========  ========  ========  ========  =================
 
-The access time is read at the worst pattern: from the far row and column, on every bit a single falling
-bit in an otherwise erased word and a single rising bit in an otherwise programmed word, each after a read
-of the opposite word. The stretch goal of the specification, an access time of 5 ns or less at ss on the
-extracted array, is met at 4.923 ns. The trimmed edge margin is the least distance of any edge cell's
-current from the reference current at SAE after the reference was trimmed at 27 C and 1.2 V, over edge
-words read after and beside words that kick the reference level against them; the plan asks for 2 uA
-beyond the residual offset. The power-down current holds with CLK held high, running at 50 MHz and held
-low, and every parked node stays within 0.081 mV of its rail (power-down bench, ff).
+The access time is read at the worst pattern: from the far row and column, on every bit a single falling bit
+in an otherwise erased word and a single rising bit in an otherwise programmed word, each after a read of the
+opposite word. The stretch goal of the specification, an access time of 5 ns or less at ss on the extracted
+array, is met at the ss corner of the table (4.923 ns), and fails with slow devices at 85 C and 1.08 V, which
+read more slowly than at -20 C. The trimmed edge margin is the least distance of any edge cell's current from
+the reference current at SAE after the reference was trimmed at 27 C and 1.2 V, over edge words read after and
+beside words that kick the reference level against them; the plan asks for 2 uA beyond the residual offset.
+The power-down current holds with CLK held high, running at 50 MHz and held low, and every parked node stays
+within 0.081 mV of its rail (power-down bench, ff).
 
 Access-time budget
 ------------------
@@ -150,8 +151,8 @@ time comes from the model in Icarus on their sum.
 
 .. image:: read_waveforms.png
 
-The offset spread before trim, from the 30 mismatch samples at ff (the corner with the largest 3-sigma
-offset), on the read slice as schematic:
+The offset spread before trim, from the 30 mismatch samples at ff (the largest of the five corners in the
+table; fast devices at -20 C and 1.32 V spread wider), on the read slice as schematic:
 
 .. image:: offset_spread.png
 

@@ -249,3 +249,9 @@ Where a test does not exist yet, the case stays on the pending list.
      - Notes corrected, reasons given, the subcircuit removed, the cause stated in scripts/window.py (the
        kit's hv models drop overlap and fringe terms at pre_layout=0, which Magic does not add back).
      - reading
+   * - V18
+     - The README and the datasheet called the stretch access met, and ff the widest offset, from the
+       table's corners alone.
+     - low
+     - Both name the table's corners and the wider conditions outside it.
+     - reading

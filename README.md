@@ -85,7 +85,7 @@ whose cells are all schematic.
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | access_time, worst pattern (ns) | at most 8 | 2.965 | 4.923 | 2.246 | 4.069 | 3.728 | access bench, extracted array |
-| access_time_slow, stretch (ns) | at most 5 at ss | | 4.923 | | | | access bench, extracted array |
+| access_time_slow, stretch (ns) | at most 5 at ss | | 4.923, met at the ss corner of the table; fails with slow devices at 85 C and 1.08 V | | | | access bench, extracted array |
 | access_words (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | access bench, extracted array |
 | checkerboard (bit errors of 512) | 0 | 0 | 0 | 0 | 0 | 0 | pattern bench, extracted array |
 | wakeup_load (bit errors of 256, words that the sequencer passed on) | 0 | 0 | 0 | 0 | 0 | 0 | wake-up bench, extracted array |
@@ -242,6 +242,9 @@ time.
 | ff_cold_high | ff, 1.32 V, -20 C | 35.28, 4.749, 20.15 | 375, 318 | 1.816 |
 | ss_bcs_passives | ss, bcs passives, 1.08 V, -20 C | 13.48, 0.035, 5.00 | 274, 209 | 4.894 |
 | ff_wcs_passives | ff, wcs passives, 1.32 V, 85 C | 25.43, 5.536, 15.03 | 416, 360 | 2.259 |
+
+The table runs slow devices cold only; slow devices at 85 C and 1.08 V read correctly within 8 ns but fail
+the 5 ns stretch goal.
 
 ## Stored charge in the benches
 
