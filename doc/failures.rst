@@ -582,15 +582,15 @@ The levers taken or tried for this release, each with its runs:
 - ngspice's bypass, which does not act on OSDI devices, and a looser chgtol of 1e-15, which moved the
   access time by 20 ps in the second design review's runs, were not run again and are not levers.
 
-The clean-clone CI runs of this release took 634.7, 571.6 and 759.7 CPU-minutes, with 100, 91 and 107
-minutes of wall time on 8 cores, on the same circuits and benches; the last started its runs in the locked
-order of the rows, the longest first, and the share of that order and of the machine in its extra time was
-not measured. The levers above saved less than the new evidence costs: the access bench reads 12 words
-instead of 5 at every corner, and so do the two planted faults that rerun it; the model bench adds five
-block decks and a 12-read whole-macro read at every corner; the trim bench reads 8 corner words instead of 4
-and the offset bench bisects each bracket three times; every full-macro read carries the dummy cells. The
-checkerboard runs took 43 to 49 minutes a corner against about 30 in the 451.8 run, more than the tenth that
-the dummy cells explain, and `make timing` on the commit before this release gave 17.4 s a read at tt
+The clean-clone CI runs of this release took 634.7, 571.6, 759.7 and 695.3 CPU-minutes, with 100, 91, 107
+and 97 minutes of wall time on 8 cores, on the same circuits and benches; the last two started their runs in
+the locked order of the rows, the longest first, and the share of that order and of the machine in their
+extra time was not measured. The levers above saved less than the new evidence costs: the access bench reads
+12 words instead of 5 at every corner, and so do the two planted faults that rerun it; the model bench adds
+five block decks and a 12-read whole-macro read at every corner; the trim bench reads 8 corner words instead
+of 4 and the offset bench bisects each bracket three times; every full-macro read carries the dummy cells.
+The checkerboard runs took 43 to 49 minutes a corner against about 30 in the 451.8 run, more than the tenth
+that the dummy cells explain, and `make timing` on the commit before this release gave 17.4 s a read at tt
 against 15.8 s when it was first measured, so part of the rise is the machine's. The specification's rows
 need 640 full-macro reads for the checkerboard and 320 for the wake-up load, which alone take more than the
 budget at these costs; ci_cpu_budget stays pending with the figure.

@@ -305,13 +305,14 @@ at all five corners (doc/failures.rst). The window bench and the disturb bench r
 ## Cost of the benches
 
 The CPU time of the whole CI run, printed by `.ci/run` as the user and system time of everything it started,
-was 759.7 CPU-minutes in the last run on a clean clone of this design (107 minutes of wall time on 8 cores,
-with nothing else running, against CI's limit of 120 minutes); the two runs before it, of the same circuits
-and benches, took 571.6 CPU-minutes and 91 minutes, and 634.7 CPU-minutes and 100 minutes. The three runs
-printed the same sign-off figures; the last started its runs in the locked order of the rows, the longest
-first, and how much of its extra time comes from that order and how much from the machine was not measured.
-The budget is 240 CPU-minutes (30 minutes on 8 cores); it is missed, and the item stands on the pending list
-(ci_cpu_budget) with its figure. What the time goes to:
+was 695.3 CPU-minutes in the last run on a clean clone of this design, with 97 minutes of wall time on 8
+cores and nothing else running. Both figures miss their targets: the budget of 240 CPU-minutes (30 minutes
+on 8 cores) and 80 minutes of wall time, which leaves room under CI's limit of 120 minutes on a slower
+machine. Earlier runs of the same circuits and benches took 759.7 CPU-minutes and 107 minutes, 571.6 and 91,
+and 634.7 and 100. All four printed the same sign-off figures. The last two started their runs in the locked
+order of the rows, the longest first; how much of their extra time comes from that order and how much from
+the machine was not measured. The item stands on the pending list (ci_cpu_budget) with its figure. What the
+time goes to:
 
 | Part | CPU time | Measured by |
 |---|---|---|
